@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/goslope.toml
 
-BLOCKS   := csa shaper disc wilkinson rundown_cmp wilk_ctrl bias inject
+BLOCKS   := csa disc rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 .PHONY: all netlist sim test pytest signoff clean
