@@ -58,10 +58,10 @@ C {devices/lab_pin.sym} 2120 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {input 30 mS at 1.6 mA} 2040 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPC L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {cascode 0.4 mA} -60 360 0 0 0.2 0.2 {}
+T {cascode gate on VSS for fold headroom} -60 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNL L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l36 sig_type=std_logic lab=IB}

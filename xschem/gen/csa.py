@@ -10,7 +10,7 @@ dev = [
  dict(kind="pfet", name="MPT", W=200, L=0.5, nf=20, nets=["X", "PG", "SRC", "VDD"], why="fold source 2 mA"),
  dict(kind="res", name="RS", W=5.73, L=2.6, nets=["VDD", "SRC", "VSS"], why="degeneration 150 ohm for low gm"),
  dict(kind="nfet", name="M1", W=300, L=0.5, nf=30, nets=["X", "IN", "VSS", "VSS"], why="input 30 mS at 1.6 mA"),
- dict(kind="pfet", name="MPC", W=40, L=0.5, nf=4, nets=["OUT", "IB", "X", "VDD"], why="cascode 0.4 mA"),
+ dict(kind="pfet", name="MPC", W=40, L=0.5, nf=4, nets=["OUT", "VSS", "X", "VDD"], why="cascode gate on VSS for fold headroom"),
  dict(kind="nfet", name="MNL", W=80, L=1, nf=8, nets=["OUT", "IB", "VSS", "VSS"], why="output sink 40 to 1"),
  dict(kind="res", name="RF", W=1.41, L=39, nets=["OUT", "IN", "VSS"], why="Rf 9k for 4.5 ns"),
  dict(kind="cap", name="CF", W=15.8, L=15.8, nets=["OUT", "IN"], why="Cf 0.5 pF for 2 mV per fC"),
