@@ -99,7 +99,7 @@ def test_worst_of_nothing_fails():
 # raw files
 
 def test_ascii_raw():
-    vectors = raw.read(CASES / "short_ascii.raw")
+    vectors = raw.read(CASES / "short_ascii.case")
     assert list(vectors) == ["time", "v(out)"]
     assert vectors["v(out)"][1] == pytest.approx(1.8)
 
@@ -130,7 +130,7 @@ def test_truncated_binary_raw_fails(tmp_path):
         raw.read(tmp_path / "cut.raw")
 
 
-@pytest.mark.parametrize("name", ["truncated_ascii.raw", "garbled_ascii.raw"])
+@pytest.mark.parametrize("name", ["truncated_ascii.case", "garbled_ascii.case"])
 def test_damaged_ascii_raw_fails(name):
     with pytest.raises(raw.RawError):
         raw.read(CASES / name)

@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1280 500 0 0 {name=l54 sig_type=std_logic lab=O2}
 C {devices/lab_pin.sym} 1320 470 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 500 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {output inverter, drives wilk_ctrl} 1330 535 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 500 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1560 500 0 0 {name=C1 m=1 value=2f}
 C {devices/lab_pin.sym} 1560 470 0 0 {name=l57 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1560 530 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {wire load} 1590 535 0 0 0.2 0.2 {}

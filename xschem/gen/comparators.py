@@ -52,8 +52,7 @@ class Sheet:
 
     def wire(self, name, net, value):
         x, y = self.place()
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} "
-                          f"footprint=1206 device=\"ceramic capacitor\"}}")
+        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.pins(x, y, "w", {"p": net, "m": "VSS"})
         self.text(x, y, "wire load")
 

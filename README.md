@@ -18,11 +18,11 @@ goslope is the drift-tube readout channel of a muon-tomography scanner chip, on 
 
 ## 2 Status
 
-The channel is in its first cut. The table below gives the state of each leaf block. No block has been simulated yet, so no figure of the specification is measured, and every binding row stands open in signoff/pending with its reason.
+The channel is in its first cut. The table below gives the state of each leaf block. No figure of the specification is measured yet, and every binding row stands open in signoff/pending with its reason.
 
 | Block | State |
 |---|---|
-| csa | schematic drawn, netlists, not simulated |
+| csa | schematic drawn, one tt run (gain far too low, see design failure 3) |
 | shaper | not drawn |
 | disc | schematic drawn, netlists, not measured |
 | wilkinson | not drawn |
@@ -35,7 +35,7 @@ The schematics in xschem/ were written by the scripts in xschem/gen/ and are kep
 
 ## 3 Results
 
-No row of the specification is measured yet. The last run of `signoff run signoff/goslope.toml` ended SIGNOFF OPEN, with every row on the pending list.
+No row of the specification is measured yet. The run of `.ci/run` on a clean clone of this commit ended SIGNOFF OPEN, with every row on the pending list. The only simulated figures are the scratch csa runs at tt on the schematic, recorded in doc/design_failures.rst.
 
 ## 4 Use
 
