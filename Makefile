@@ -8,14 +8,16 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 CONFIG   := signoff/goslope.toml
 
-BLOCKS   := csa disc rundown_cmp wilk_ctrl inject
+BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim test pytest signoff clean
+.PHONY: all netlist rtl sim test pytest signoff clean
 
-all: netlist
+all: netlist rtl
 
 netlist: $(NETLISTS)
+
+rtl: build/rtl/selftest_cosim.vvp
 
 # xschem needs its own folder under HOME, and one undo buffer in memory so
 # that parallel runs do not clash
@@ -25,16 +27,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
 
-sim: netlist
+# self-test logic for d_cosim in the selftest bench
+build/rtl/selftest_cosim.vvp: rtl/selftest_cosim.sv rtl/selftest.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+sim: netlist rtl
 	signoff sim $(CONFIG) pulse --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist rtl
 	signoff run $(CONFIG)
 
-test: netlist pytest signoff
+test: netlist rtl pytest signoff
 
 clean:
 	rm -rf build

@@ -5,17 +5,12 @@
 Design failures
 ===============
 
-1. First-cut deadline missed
-----------------------------
-
-The first cut of all eight leaf blocks was split among three designers with a fixed hand-back time. Only csa, disc, rundown_cmp, wilk_ctrl and inject were drawn, and none was simulated by the hand-back. The cause was lost working time, not a circuit fault. The fix is to land the drawn blocks with every row open and to simulate each block before the channel is assembled.
-
-2. Half-supply level in a control block
+1. Half-supply level in a control block
 ---------------------------------------
 
 A scratch bench of the comparators wrote ``let half = {vdd}/2`` inside ``.control``. The brace parameter is not substituted there, so every timing measure at half supply failed. The level must be written as a number, or taken from a vector such as ``v(vdd)``.
 
-3. Preamplifier first cut has no operating point
+2. Preamplifier first cut has no operating point
 ------------------------------------------------
 
 The first tt run of the csa first cut, with the 20 pF detector through 50 ohm and 10 uA into IB, settled with IN and OUT at 4.4 mV and 44 uA from the supply, against about 0.5 V and 2.0 mA planned. The fold source does not conduct and the input device is off, so the loop has settled at its low rail. The cascode gate also sits on the 0.6 V bias diode, which leaves the fold node no headroom at slow_cold. The fix is a separate cascode bias and a start-up check of the loop's operating point before any other bench.

@@ -5,21 +5,36 @@
 Design review
 =============
 
-The channel plan was reviewed by hand calculation before design work. The table below lists each finding with its failing case, severity, fix and the bench that covers it. No covering bench has run yet, so the last column names the bench that will cover the finding, and every such row is open in signoff/pending.
+1 Findings
+----------
 
-== ================================================= ============ ================================================== ===========================
-#  Failing case                                      Severity     Fix                                                Covered by (not run yet)
-== ================================================= ============ ================================================== ===========================
-1  conversion slope 1.25 ns/fC, under 1.35           blocking     R_W set as a ratio to Rf                           linearity, pulse
-2  first width late after power-up                   blocking     AC-coupled shaper, holder, power-on reset          startup
-3  PMOS pair out of its window at slow_cold          blocking     VBL 1.00 V, NMOS pairs at the baseline             pulse, offset, linearity
-4  ENC without source, flicker and fold noise        risk         per-source budget, L 0.5 um, degenerated fold      noise at 27 and 105 C
-5  peaking time without the input pole               blocking     three 4.5 ns RC poles, CSA load 0.75 pF            pulse, hot crossing
-6  shaper offset times its DC gain                   risk         capacitive gain, holder as DC feedback             offset, holder_loop
-7  no path for the V-I current into C_W              blocking     gate-coupled PMOS copy with standing current       linearity, gm_loop
-8  offset row read as running at every corner        risk         budget 0.7 fC for a 30-sample estimate             offset at slow_cold
-9  holder too weak for start-up or too strong        blocking     power-on reset across C2, holder 2 to 5 us         startup, double
-10 slope without R_W load and holder loss            blocking     two-stage amplifier, R_W from a tt run             linearity, pulse
-11 GATE range inside no input window                 risk         GATE 0.1 to 0.4 V on a PMOS window comparator      pulse
-12 little peaking margin at the hot crossing         minor        CSA gm held at 30 mS at 105 C                      pulse at the hot crossing
-== ================================================= ============ ================================================== ===========================
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Section 2 gives the state of each covering bench.
+
+== ==================================================== ========= ===================================================== ===============================
+#  Failing case                                         Severity  Fix                                                   Covered by
+== ==================================================== ========= ===================================================== ===============================
+1  conversion slope 1.25 ns/fC, under 1.35              blocking  K set by G, Rf and R_W as ratios, R_W from a tt run   linearity, pulse
+2  first width late after power-up                      blocking  AC-coupled shaper, holder, power-on reset             startup
+3  PMOS pair out of its window at slow_cold             blocking  VBL 1.00 V, NMOS pairs at the baseline                pulse, offset, linearity
+4  ENC without source, flicker and fold noise           risk      per-source budget, L 0.5 um, degenerated fold         noise at 27 and 105 C
+5  peaking time without the input pole                  blocking  three 4.5 ns RC poles, CSA load 0.75 pF               pulse
+6  shaper offset times its DC gain                      risk      capacitive gain, holder as DC feedback                offset, holder_loop
+7  no path for the V-I current into C_W                 blocking  gate-coupled PMOS copy with standing current          linearity, gm_loop
+8  offset row read as running at every corner           risk      30-sample budget of 0.7 fC                            offset (tt, 30 samples)
+9  holder too weak for start-up or too strong           blocking  power-on reset, holder 2 to 5 us                      startup, double
+10 slope without R_W load and holder loss               blocking  two-stage amplifier, R_W from a tt run                linearity, pulse
+11 GATE range inside no input window                    risk      GATE 0.1 to 0.4 V on a PMOS window comparator         pulse
+12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS at 105 C                         pulse at fast_hot
+13 linearity and double rows met on the schematic core  blocking  own configuration for the drawn core                  pending until the core is drawn
+14 self-test passes a faulty channel or never ends      blocking  clear at start, saturate, time-out with PASS low      logic_bench
+15 V-I loop margin taken at idle only                   risk      gm_loop at idle and at the 200 fC peak level          gm_loop
+16 reset switch across C2 off at slow_cold              blocking  no switch across C2, reset transconductor             startup
+17 CSA fold node without headroom                       blocking  stack budgeted at slow_cold, cascode from a replica   csa operating point, pulse
+18 shaper amplifier driven to VSS at 200 fC             risk      2.2 mV/fC at OUT_SH, loop gain 100 down to 0.25 V     linearity, shaper_loop
+19 holder bias step dumps charge at reset release       blocking  holder bias fixed, reset transconductor cut off       startup
+20 PMOS-input CSA as an alternative                     blocking  NMOS input kept                                       noise, pulse
+R1 linearity and double pass without the extracted core held      as row 13                                             pending
+R2 self-test wraps a long count or waits for ever       held      as row 14                                             logic_bench
+R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop
+R4 reset switch across C2 barely conducts at slow_cold  held      as row 16                                             startup at slow_cold
+== ==================================================== ========= ===================================================== ===============================

@@ -55,6 +55,58 @@ def single_width(time, logic, threshold):
     return falling[0] - rising[0]
 
 
+def widths(time, logic, threshold, expected, after=None):
+    """Widths of exactly `expected` pulses of a logic output, from `after` on."""
+    time = np.asarray(time, dtype=float)
+    logic = np.asarray(logic, dtype=float)
+    if after is not None:
+        keep = time >= after
+        time, logic = time[keep], logic[keep]
+    rising, falling, starts_high = edges(time, logic, threshold)
+    if starts_high:
+        raise MeasureError("output is high at the start")
+    if rising.size != expected or falling.size != expected:
+        raise MeasureError(
+            f"output fired {rising.size} times with {falling.size} falling edges, {expected} expected")
+    if np.any(falling <= rising):
+        raise MeasureError("falling edge before its rising edge")
+    return falling - rising
+
+
+def clock_count(time, clock, logic, threshold):
+    """Rising clock edges at which the logic signal is high, as a synchronous counter sees it."""
+    time = np.asarray(time, dtype=float)
+    logic = np.asarray(logic, dtype=float)
+    rising, _, _ = edges(time, clock, threshold)
+    if rising.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    return int(np.count_nonzero(np.interp(rising, time, logic) > threshold))
+
+
+def end_point_line(charges, values):
+    """Slope of the line through the first and last points, and the largest deviation
+    from it as a percentage of the last value."""
+    charges = np.asarray(charges, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if charges.size < 3 or charges.size != values.size:
+        raise MeasureError("at least three points of equal count are needed")
+    order = np.argsort(charges)
+    charges, values = charges[order], values[order]
+    if charges[-1] <= charges[0] or values[-1] == 0:
+        raise MeasureError("end points do not span a range")
+    slope = (values[-1] - values[0]) / (charges[-1] - charges[0])
+    line = values[0] + slope * (charges - charges[0])
+    deviation = np.max(np.abs(values - line)) / abs(values[-1]) * 100
+    return slope, deviation
+
+
+def change_percent(first, second):
+    """Size of the change from first to second, as a percentage of first."""
+    if not np.isfinite(first) or not np.isfinite(second) or first == 0:
+        raise MeasureError("no reference value to compare with")
+    return abs(second - first) / abs(first) * 100
+
+
 def worst(values, limit_kind):
     """The value that is worst against a max (largest) or a min (smallest) limit."""
     values = np.asarray(values, dtype=float)

@@ -1,12 +1,14 @@
 v {xschem version=3.4.5 file_version=1.2}
-G {type=subcircuit
+K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
+G {}
 V {}
 S {}
 E {}
-T {inject.sym  charge injection step driver} 0 -260 0 0 0.2 0.2 {}
+T {==============================} -60 -290 0 0 0.2 0.2 {}
+T {inject.sym    charge injection step driver} -60 -275 0 0 0.2 0.2 {}
 P 4 5 -60 -240 60 -240 60 0 -60 0 -60 -240 {}
 B 5 -62.5 -232.5 -57.5 -227.5 {name=TEST_EN dir=in}
 T {TEST_EN} -50 -236 0 0 0.15 0.15 {}

@@ -1,0 +1,39 @@
+goslope holder_loop bench, baseline holder loop
+
+* ============================================================================
+* holder_loop.sp       baseline holder loop
+* ============================================================================
+
+.include cells/channel.spice
+.include benches/detector.spice
+.include benches/drive.spice
+.include benches/loops.spice
+
+vdd      vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* probe at the break, SH driving and SENSE loaded
+* ----------------------------------------------------------------------------
+xvoltage in_v in_v sum sum sh_v sense_v x x vdd 0 open_channel
+vinject  sh_v sense_v dc 0 ac 1
+
+xcurrent in_i in_i sum_i sum_i sh_i sense_i x_i x_i vdd 0 open_channel
+vsense   sh_i sense_i dc 0
+iinject  0 sense_i dc 0 ac 1
+
+* Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
+.control
+set num_threads=1
+ac dec 40 10 10g
+let voltage_ratio = -v(sh_v) / v(sense_v)
+let current_ratio = i(vsense) / (1 + i(vsense))
+let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop_db = db(loop_gain)
+let loop_deg = 180 / pi * cph(loop_gain)
+meas ac crossover when loop_db=0 fall=1
+meas ac phase find loop_deg at=crossover
+meas ac low_frequency_db find loop_db at=100
+let pm_deg = 180 + phase
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,34 @@
+goslope linearity bench, width against charge
+
+* ============================================================================
+* linearity.sp      width for 20 to 200 fC, one hit a run
+* ============================================================================
+
+.include cells/channel.spice
+.include benches/detector.spice
+.include benches/drive.spice
+
+.param charge=100f
+
+vdd      vdd 0 {vdd}
+xdrive   iref vbl gate inj_hi inj_lo vdd 0 drive
+xthr     thr 0 threshold
+xtest    test_en strobe 0 test_idle
+xtube    in 0 detector q={charge} start=100n
+
+xch      in out iref vbl thr gate inj_hi inj_lo test_en strobe vdd 0 channel
+cout     out 0 50f
+
+* Each charge starts again from the operating point, so no hit sees the
+* baseline holder's residue of the one before.
+.control
+set num_threads=1
+save v(out) v(xch.sh)
+foreach charge 20e-15 40e-15 70e-15 100e-15 140e-15 200e-15
+  alterparam charge = $charge
+  reset
+  tran 0.1n 900n 0 0.2n
+  write linearity_{$charge}.raw v(out) v(xch.sh)
+end
+.endc
+.end

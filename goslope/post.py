@@ -1,0 +1,114 @@
+# ============================================================================
+# post.py           bench figures from ngspice raw files
+# ============================================================================
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+from goslope import pulse, raw
+
+CHARGE_FILE = re.compile(r"linearity_([0-9.eE+-]+)\.raw$")
+COUNT_BITS = ("v(c7)", "v(c6)", "v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)")
+
+
+def load(folder, name, vectors):
+    path = os.path.join(folder, name)
+    data = raw.read(path)
+    for vector in vectors:
+        if vector not in data:
+            raise raw.RawError(f"{path}: no vector {vector}")
+    return data
+
+
+def half_supply(data):
+    return 0.5 * data["v(vdd)"][-1]
+
+
+def pulse_figures(folder, start):
+    """Peaking time, then the width; the width is left out unless OUT fired exactly once."""
+    data = load(folder, "pulse.raw", ("time", "v(xch.sh)", "v(out)", "v(vdd)"))
+    peaking = pulse.peaking_time(data["time"], data["v(xch.sh)"], start)
+    yield "peaking_ns", peaking * 1e9
+    width = pulse.single_width(data["time"], data["v(out)"], half_supply(data))
+    yield "width_ns", width * 1e9
+
+
+def linearity_figures(folder, threshold):
+    paths = sorted(glob.glob(os.path.join(folder, "linearity_*.raw")))
+    charges, widths = [], []
+    for path in paths:
+        match = CHARGE_FILE.search(path)
+        if not match:
+            raise pulse.MeasureError(f"{path}: no charge in the file name")
+        data = load(folder, os.path.basename(path), ("time", "v(out)"))
+        charges.append(float(match.group(1)) * 1e15)
+        widths.append(pulse.single_width(data["time"], data["v(out)"], threshold) * 1e9)
+    if len(charges) < 3:
+        raise pulse.MeasureError(f"{folder}: {len(charges)} linearity runs, at least three needed")
+    slope, deviation = pulse.end_point_line(charges, widths)
+    figures = {f"width_{charge:g}fc_ns": width for charge, width in zip(charges, widths)}
+    figures.update({"gain_ns_per_fc": slope, "inl_pct": deviation})
+    return figures
+
+
+def pair_figures(folder, name, threshold, after):
+    data = load(folder, name, ("time", "v(out)"))
+    first, second = pulse.widths(data["time"], data["v(out)"], threshold, 2, after)
+    return {"first_ns": first * 1e9, "second_ns": second * 1e9,
+            "width_change_pct": pulse.change_percent(first, second)}
+
+
+def selftest_figures(folder):
+    data = load(folder, "selftest.raw", ("time", "v(clk)", "v(out)", "v(done)", "v(pass)", "v(vdd)")
+                + COUNT_BITS)
+    threshold = half_supply(data)
+    time = data["time"]
+    test_start = float(os.environ.get("GOSLOPE_TEST_START", "800e-9"))
+    bench = time < test_start
+    count_bench = pulse.clock_count(time[bench], data["v(clk)"][bench], data["v(out)"][bench], threshold)
+    if data["v(done)"][-1] < threshold:
+        raise pulse.MeasureError("the test never raised DONE")
+    count_test = 0
+    for bit in COUNT_BITS:
+        count_test = 2 * count_test + int(data[bit][-1] > threshold)
+    return {"count_bench": count_bench, "count_test": count_test,
+            "pass_flag": int(data["v(pass)"][-1] > threshold),
+            "count_diff": abs(count_test - count_bench)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bench figures from raw files")
+    parser.add_argument("bench", choices=("pulse", "linearity", "double", "startup", "selftest"))
+    parser.add_argument("--start", type=float, default=100e-9, help="hit time in s")
+    parser.add_argument("--after", type=float, default=None, help="ignore edges before this time in s")
+    parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold in V")
+    options = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    try:
+        if options.bench == "pulse":
+            for name, value in pulse_figures(folder, options.start):
+                print(f"{name} = {value:.6g}")
+            return 0
+        if options.bench == "linearity":
+            figures = linearity_figures(folder, options.threshold)
+        elif options.bench == "double":
+            figures = pair_figures(folder, "double.raw", options.threshold, options.after)
+        elif options.bench == "startup":
+            figures = pair_figures(folder, "startup.raw", options.threshold, options.after)
+        else:
+            figures = selftest_figures(folder)
+    except (pulse.MeasureError, raw.RawError, OSError) as error:
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

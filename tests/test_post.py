@@ -1,0 +1,150 @@
+# ============================================================================
+# test_post.py      tests of the bench figures from raw files
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from goslope import post, pulse, raw
+from tests.test_pulse import logic, write_binary
+
+
+# pulse trains
+
+def test_two_widths():
+    time = np.linspace(0, 1e-6, 100001)
+    out = logic(time, 100e-9, 300e-9) + logic(time, 600e-9, 810e-9)
+    first, second = pulse.widths(time, out, 0.9, 2)
+    assert first == pytest.approx(200e-9, abs=0.02e-9)
+    assert second == pytest.approx(210e-9, abs=0.02e-9)
+
+
+def test_widths_count_must_match():
+    time = np.linspace(0, 1e-6, 100001)
+    with pytest.raises(pulse.MeasureError, match="2 expected"):
+        pulse.widths(time, logic(time, 100e-9, 300e-9), 0.9, 2)
+
+
+def test_widths_swapped_edges_fail():
+    time = np.linspace(0, 1e-6, 100001)
+    out = 1.8 - logic(time, 100e-9, 300e-9) - logic(time, 600e-9, 810e-9)
+    with pytest.raises(pulse.MeasureError):
+        pulse.widths(time, out, 0.9, 2)
+
+
+def test_widths_after_skips_power_up():
+    time = np.linspace(0, 1e-6, 100001)
+    out = logic(time, 10e-9, 20e-9) + logic(time, 100e-9, 300e-9) + logic(time, 600e-9, 810e-9)
+    assert pulse.widths(time, out, 0.9, 2, after=50e-9) == pytest.approx([200e-9, 210e-9], abs=0.02e-9)
+
+
+# clock counts
+
+@pytest.mark.parametrize("high_ns, expected", [(187.5, 30), (375.0, 60)])
+def test_clock_count(high_ns, expected):
+    time = np.linspace(0, 800e-9, 160001)
+    clock = np.where(((time - 1e-9) % 6.25e-9) < 3.125e-9, 1.8, 0.0)
+    hit = logic(time, 100.3e-9, 100.3e-9 + high_ns * 1e-9)
+    assert pulse.clock_count(time, clock, hit, 0.9) == expected
+
+
+def test_clock_count_without_clock_fails():
+    time = np.linspace(0, 800e-9, 1601)
+    with pytest.raises(pulse.MeasureError):
+        pulse.clock_count(time, np.zeros_like(time), np.zeros_like(time), 0.9)
+
+
+# end-point line
+
+def test_end_point_line_known_bow():
+    charges = np.array([20, 40, 70, 100, 140, 200.0])
+    widths = 40 + 1.5 * charges
+    widths[3] += 3.4
+    slope, deviation = pulse.end_point_line(charges, widths)
+    assert slope == pytest.approx(1.5)
+    assert deviation == pytest.approx(3.4 / widths[-1] * 100)
+
+
+def test_end_point_line_catches_factor_of_two():
+    charges = np.array([20, 100, 200.0])
+    slope, _ = pulse.end_point_line(charges, 3.0 * charges)
+    assert slope == pytest.approx(3.0)
+    assert slope != pytest.approx(1.5, rel=0.2)
+
+
+def test_end_point_line_any_order():
+    charges = np.array([200, 20, 100.0])
+    widths = np.array([340.0, 70.0, 200.0])
+    forward = pulse.end_point_line(charges, widths)
+    backward = pulse.end_point_line(charges[::-1], widths[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("first, second", [(200.0, 210.0), (210.0, 200.0)])
+def test_change_percent_both_orders(first, second):
+    assert post.pulse.change_percent(first, second) == pytest.approx(10.0 / first * 100)
+
+
+# post scripts on raw files
+
+def write_linearity(folder, charges, slope=1.5):
+    time = np.linspace(0, 900e-9, 90001)
+    for charge in charges:
+        width = (40 + slope * charge) * 1e-9
+        write_binary(folder / f"linearity_{charge}e-15.raw",
+                     {"time": time, "v(out)": logic(time, 110e-9, 110e-9 + width)})
+
+
+def test_linearity_figures(tmp_path):
+    write_linearity(tmp_path, [20, 40, 70, 100, 140, 200])
+    figures = post.linearity_figures(str(tmp_path), 0.9)
+    assert figures["gain_ns_per_fc"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["inl_pct"] < 0.05
+
+
+def test_linearity_needs_three_runs(tmp_path):
+    write_linearity(tmp_path, [20, 200])
+    with pytest.raises(pulse.MeasureError):
+        post.linearity_figures(str(tmp_path), 0.9)
+
+
+def test_truncated_linearity_run_fails(tmp_path):
+    write_linearity(tmp_path, [20, 100, 200])
+    path = tmp_path / "linearity_100e-15.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(raw.RawError):
+        post.linearity_figures(str(tmp_path), 0.9)
+
+
+def write_selftest(folder, bench_ns, count, done=True):
+    time = np.linspace(0, 1400e-9, 280001)
+    clock = np.where(((time - 1e-9) % 6.25e-9) < 3.125e-9, 1.8, 0.0)
+    out = logic(time, 301.5e-9, 301.5e-9 + bench_ns * 1e-9) + logic(time, 930e-9, 1100e-9)
+    columns = {"time": time, "v(clk)": clock, "v(out)": out,
+               "v(done)": np.full_like(time, 1.8 if done else 0.0),
+               "v(pass)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}
+    for bit in range(8):
+        level = 1.8 if count >> (7 - bit) & 1 else 0.0
+        columns[f"v(c{7 - bit})"] = np.full_like(time, level)
+    write_binary(folder / "selftest.raw", columns)
+
+
+@pytest.mark.parametrize("count, expected", [(30, 0), (33, 3), (27, 3)])
+def test_selftest_difference(tmp_path, count, expected):
+    write_selftest(tmp_path, 187.5, count)
+    figures = post.selftest_figures(str(tmp_path))
+    assert figures["count_bench"] == 30
+    assert figures["count_test"] == count
+    assert figures["count_diff"] == expected
+
+
+def test_selftest_without_done_fails(tmp_path):
+    write_selftest(tmp_path, 187.5, 30, done=False)
+    with pytest.raises(pulse.MeasureError, match="DONE"):
+        post.selftest_figures(str(tmp_path))
+
+
+def test_post_exits_non_zero_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["double"]) == 1
