@@ -26,7 +26,7 @@ iinject  0 in_i dc 0 ac 1
 set num_threads=1
 ac dec 40 10 10g
 let voltage_ratio = -v(fb_v) / v(in_v)
-let current_ratio = i(vsense) / (1 + i(vsense))
+let current_ratio = -i(vsense) / (1 + i(vsense))
 let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)

@@ -64,7 +64,7 @@ foreach level 1.0 0.56
   reset
   ac dec 40 10 10g
   let voltage_ratio = -v(x_v) / v(xs_v)
-  let current_ratio = i(vsense) / (1 + i(vsense))
+  let current_ratio = -i(vsense) / (1 + i(vsense))
   let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
   let loop_db = db(loop_gain)
   let loop_deg = 180 / pi * cph(loop_gain)

@@ -90,8 +90,17 @@ def main(argv=None):
 
     try:
         if options.bench == "pulse":
-            for name, value in pulse_figures(folder, options.start):
-                print(f"{name} = {value:.6g}")
+            # the peaking time stands on its own; a width that can't be
+            # measured is left unprinted, so its row reads as not measured
+            figures = pulse_figures(folder, options.start)
+            name, value = next(figures)
+            print(f"{name} = {value:.6g}")
+            try:
+                name, value = next(figures)
+            except (pulse.MeasureError, raw.RawError) as error:
+                print(f"pulse: no width_ns: {error}", file=sys.stderr)
+                return 0
+            print(f"{name} = {value:.6g}")
             return 0
         if options.bench == "linearity":
             figures = linearity_figures(folder, options.threshold)

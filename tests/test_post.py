@@ -148,3 +148,30 @@ def test_selftest_without_done_fails(tmp_path):
 def test_post_exits_non_zero_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["double"]) == 1
+
+
+def write_pulse(folder, out):
+    time = np.linspace(0, 800e-9, 80001)
+    shaped = 1.0 - 0.2 * np.clip((time - 100e-9) / 7e-9, 0, None) ** 2 * np.exp(
+        2 - np.clip((time - 100e-9) / 7e-9, 0, None))
+    write_binary(folder / "pulse.raw", {"time": time, "v(xch.sh)": shaped, "v(out)": out(time),
+                                        "v(vdd)": np.full_like(time, 1.8)})
+
+
+def test_pulse_figures_once(tmp_path, monkeypatch, capsys):
+    write_pulse(tmp_path, lambda time: logic(time, 110e-9, 300e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["pulse", "--start", "100e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["peaking_ns"]) == pytest.approx(14.0, abs=0.05)
+    assert float(printed["width_ns"]) == pytest.approx(190.0, abs=0.05)
+
+
+def test_pulse_width_left_out_when_fired_twice(tmp_path, monkeypatch, capsys):
+    write_pulse(tmp_path, lambda time: logic(time, 110e-9, 200e-9) + logic(time, 400e-9, 500e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["pulse", "--start", "100e-9"]) == 0
+    captured = capsys.readouterr()
+    assert "peaking_ns" in captured.out
+    assert "width_ns" not in captured.out
+    assert "fired 2 times" in captured.err

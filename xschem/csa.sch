@@ -4,76 +4,117 @@ K {}
 V {}
 S {}
 E {}
-T {csa.sch  charge preamplifier, folded cascode} 0 -400 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} 100 -300 0 0 {name=p2 lab=OUT}
-C {devices/ipin.sym} 200 -300 0 0 {name=p3 lab=IB}
-C {devices/iopin.sym} 300 -300 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} 400 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {bias diode 10 uA} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNM1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {fold bias copy 10 uA} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNM2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {fold bias copy 10 uA} 540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MPB L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=PBS}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {fold replica 1 to 100} 840 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RB W=0.69 L=31.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 sig_type=std_logic lab=PBS}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {replica degeneration 15k} 1140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPT L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l20 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l22 sig_type=std_logic lab=SRC}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {fold source 2 mA} 1440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RS W=5.73 L=2.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l25 sig_type=std_logic lab=SRC}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {degeneration 150 ohm for low gm} 1740 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M1 L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l27 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {input 30 mS at 1.6 mA} 2040 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPC L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {cascode gate on VSS for fold headroom} -60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNL L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l35 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l36 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {output sink 40 to 1} 240 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RF W=1.41 L=39 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l39 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l40 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {Rf 9k for 4.5 ns} 540 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CF model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l42 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l43 sig_type=std_logic lab=IN}
-T {Cf 0.5 pF for 2 mV per fC} 840 360 0 0 0.2 0.2 {}
+T {============================================================} 0 -1160 0 0 0.3 0.3 {}
+T {csa.sch    charge preamplifier, NMOS input folded cascode} 0 -1130 0 0 0.3 0.3 {}
+T {============================================================} 0 -1100 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 1100 -1000 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} 1300 -1000 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=IN}
+C {devices/ipin.sym} -200 -200 0 0 {name=p3 lab=IB}
+C {devices/opin.sym} 2500 -400 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -200 -300 0 0 {name=p6 lab=FB}
+T {loop break: the channel ties FB to IN} -200 -270 0 0 0.2 0.2 {}
+T {Bias and cascode replica} 0 -900 0 0 0.3 0.3 {}
+L 4 0 -870 900 -870 {}
+T {Amplifier} 1000 -900 0 0 0.3 0.3 {}
+L 4 1000 -870 1800 -870 {}
+T {Feedback} 1950 -900 0 0 0.3 0.3 {}
+L 4 1950 -870 2350 -870 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -700 0 0 {name=RB W=0.69 L=22.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -730 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 -670 0 1 {name=l2 sig_type=std_logic lab=PBS}
+C {devices/lab_pin.sym} 80 -700 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {100 x RS, 11 k, fold replica} 120 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MPB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -530 0 1 {name=l4 sig_type=std_logic lab=PBS}
+C {devices/lab_pin.sym} 80 -500 0 0 {name=l5 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 120 -470 0 1 {name=l6 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 120 -500 0 1 {name=l7 sig_type=std_logic lab=VDD}
+T {one finger of MF, 20 uA} 140 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CPG model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -530 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 -470 0 1 {name=l9 sig_type=std_logic lab=PG}
+T {3.2 pF, holds PG against MF Cgd} 320 -460 0 0 0.2 0.2 {}
+T {PG 0.46 V} 20 -440 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MNF L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l10 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l11 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 120 -170 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {2 x IB into the fold replica} 40 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MNB L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l14 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l15 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {IB diode, 4 um fingers, low vdsat} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=RA W=0.69 L=87 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -730 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 -670 0 1 {name=l19 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {41 k at IB, X = VDD - 0.41 V} 620 -710 0 0 0.2 0.2 {}
+T {tracks the RS drop, so MF keeps its margin} 620 -685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MPR L=0.25 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l21 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l22 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l23 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 620 -500 0 1 {name=l24 sig_type=std_logic lab=XR}
+T {MC replica, same density, own well} 640 -460 0 0 0.2 0.2 {}
+T {XR 1.39 V} 520 -560 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CCG model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l25 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {3.2 pF, holds CG against MC Cgs} 760 -250 0 0 0.2 0.2 {}
+T {CG 0.52 V} 520 -420 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MNC L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l27 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l28 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {IB copy, low vdsat for a low CG} 540 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -700 0 0 {name=RS1 W=5.73 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -730 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 -670 0 1 {name=l32 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 1080 -700 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 -700 0 0 {name=RS2 W=5.73 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -730 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 -670 0 1 {name=l35 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 1280 -700 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {RS 110 ohm in two, fold gm 6.7 mS} 1120 -780 0 0 0.2 0.2 {}
+T {SRC 1.59 V} 1320 -650 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MF L=0.5 W=2000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l37 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 1080 -500 0 0 {name=l38 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l39 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1120 -500 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {fold source 1.9 mA, 100 x MPB} 1140 -460 0 0 0.2 0.2 {}
+T {X 1.39 V (1.15 V at slow_cold)} 1140 -440 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MC L=0.25 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l41 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l42 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l43 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l44 sig_type=std_logic lab=X}
+T {cascode 0.26 mA, near threshold, own well} 1540 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M1 L=0.5 W=1280 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l45 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {input 30 mS at 1.64 mA, L 0.5 for flicker} 1040 -150 0 0 0.2 0.2 {}
+T {IN 0.65 V} 980 -230 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MNL L=1 W=208 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l49 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {output sink 26 x IB} 1540 -50 0 0 0.2 0.2 {}
+T {OUT 0.65 V idle} 1560 -160 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=RF W=1.41 L=37.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -430 0 1 {name=l53 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2000 -370 0 1 {name=l54 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {Rf 9 k, Rf Cf 4.5 ns} 1960 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -400 0 0 {name=CF model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -430 0 1 {name=l56 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2200 -370 0 1 {name=l57 sig_type=std_logic lab=FB}
+T {Cf 0.5 pF, 2 mV/fC} 2160 -330 0 0 0.2 0.2 {}
