@@ -16,3 +16,13 @@ A scratch bench of the comparators wrote ``let half = {vdd}/2`` inside ``.contro
 The first tt run of the csa first cut, with the 20 pF detector through 50 ohm and 10 uA into IB, settled with IN and OUT at 4.4 mV and 44 uA from the supply, against about 0.5 V and 2.0 mA planned. The fold source does not conduct and the input device is off, so the loop has settled at its low rail. The cascode gate also sits on the 0.6 V bias diode, which leaves the fold node no headroom at slow_cold. The fix is a separate cascode bias and a start-up check of the loop's operating point before any other bench.
 
 The cascode gate was moved to VSS as a first step. The same tt run then settled with IN and OUT at 0.673 V and 1.02 mA drawn, but a 100 fC pulse moved OUT by only 3.7 mV against 200 mV planned. The fold source sits in triode with 0.12 V across it, so the loop gain is far too low. The csa stays open until the fold source has headroom and the input device carries its planned current.
+
+3. Bias-current noise reaches OUT_SH
+------------------------------------
+
+The first channel noise run (noise bench, tt, 27 C, schematic) gave an ENC of 5051 e against the 2500 e limit, and 5788 e at 105 C. The per-device listing of the same .noise run put the csa's IB diode (915 uV of the 1572 uV rms at OUT_SH), the bias block's mirror chain and the csa's fold and sink mirrors at the top. Their current noise is multiplied by mirror ratios of 100 to 200 into the fold node. The signal is shaped by Rf Cf, but the shaper passes voltage noise at the csa output flat (C1/C2) from the holder corner near 50 kHz up to the 4.5 ns poles, so bias noise in that band is not removed. The fix is to filter the fold-source and sink gates with a res_high_po and MIM low-pass well below the holder corner, and to give the shaper amplifier a larger input pair for its flicker noise.
+
+4. Loop-gain current ratio with the wrong sign
+----------------------------------------------
+
+The first loop-gain benches gave a csa phase margin of 288 degrees, because the current ratio of the double injection was taken as i/(1 + i) where it must be -i/(1 + i), with i the probe current from the driving side into the loaded side. A two-pole test loop with an ideal driving side had not shown the error, since there the current ratio is very large and the result does not depend on it. A csa-like test loop (gm into a loaded output, Rf and Cf into 20 pF) did show it against the hand result. With the sign mended both test loops agree with the hand result (crossover and phase within 0.1%), and the csa loop gives 107 degrees at tt.

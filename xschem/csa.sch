@@ -27,17 +27,17 @@ C {devices/lab_pin.sym} 80 -700 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {100 x RS, 11 k, fold replica} 120 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MPB L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=l4 sig_type=std_logic lab=PBS}
-C {devices/lab_pin.sym} 80 -500 0 0 {name=l5 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 120 -470 0 1 {name=l6 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 80 -500 0 0 {name=l5 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 120 -470 0 1 {name=l6 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l7 sig_type=std_logic lab=VDD}
 T {one finger of MF, 20 uA} 140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=CPG model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l9 sig_type=std_logic lab=PG}
-T {3.2 pF, holds PG against MF Cgd} 320 -460 0 0 0.2 0.2 {}
-T {PG 0.46 V} 20 -440 0 0 0.2 0.2 {layer=8}
+T {3.2 pF, with MF Cgs the PG filter cap} 320 -460 0 0 0.2 0.2 {}
+T {PD and PG 0.46 V} 20 -440 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MNF L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -230 0 1 {name=l10 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l10 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l11 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
@@ -48,6 +48,32 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l15 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {IB diode, 4 um fingers, low vdsat} 40 50 0 0 0.2 0.2 {}
+T {Bias noise filters} 0 150 0 0 0.3 0.3 {}
+L 4 0 180 900 180 {}
+T {Mirror noise from IB is gained 100 to 300 times into X and OUT, where the shaper passes it flat above 50 kHz.} 0 200 0 0 0.2 0.2 {}
+T {Each mirror gate sits behind an RC near that corner. No DC current flows in the resistors.} 0 220 0 0 0.2 0.2 {}
+T {The RC at PG also sets how fast the output level settles after power-up, so keep it near 1.2 us.} 0 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 350 0 0 {name=RPG W=0.69 L=282 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 320 0 1 {name=l58 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 100 380 0 1 {name=l59 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 80 350 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {133 k, with CPG and MF Cgs 9 pF, 130 kHz} 120 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 350 350 0 0 {name=RCG W=0.69 L=212 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 350 320 0 1 {name=l61 sig_type=std_logic lab=CGD}
+C {devices/lab_pin.sym} 350 380 0 1 {name=l62 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 330 350 0 0 {name=l63 sig_type=std_logic lab=VSS}
+T {100 k, with CCG 0.4 MHz} 370 420 0 0 0.2 0.2 {}
+T {short tail after MC Cgd kicks CG} 370 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RNG W=0.69 L=212 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 320 0 1 {name=l64 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 600 380 0 1 {name=l65 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 580 350 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {100 k, sink path 20 times weaker than fold} 620 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 350 0 0 {name=CNG model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 320 0 1 {name=l67 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 800 380 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {3.2 pF, with MNL Cgs 0.4 MHz} 760 480 0 0 0.2 0.2 {}
+T {NG 0.67 V} 620 290 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=RA W=0.69 L=87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -730 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=l19 sig_type=std_logic lab=XR}
@@ -56,8 +82,8 @@ T {41 k at IB, X = VDD - 0.41 V} 620 -710 0 0 0.2 0.2 {}
 T {tracks the RS drop, so MF keeps its margin} 620 -685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MPR L=0.25 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l21 sig_type=std_logic lab=XR}
-C {devices/lab_pin.sym} 580 -500 0 0 {name=l22 sig_type=std_logic lab=CG}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l23 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l22 sig_type=std_logic lab=CGD}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l23 sig_type=std_logic lab=CGD}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l24 sig_type=std_logic lab=XR}
 T {MC replica, same density, own well} 640 -460 0 0 0.2 0.2 {}
 T {XR 1.39 V} 520 -560 0 0 0.2 0.2 {layer=8}
@@ -65,9 +91,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CCG model=cap_mim_m3_1 W=40
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l25 sig_type=std_logic lab=CG}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {3.2 pF, holds CG against MC Cgs} 760 -250 0 0 0.2 0.2 {}
-T {CG 0.52 V} 520 -420 0 0 0.2 0.2 {layer=8}
+T {CGD and CG 0.52 V} 520 -420 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MNC L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l27 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l27 sig_type=std_logic lab=CGD}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l28 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
@@ -89,25 +115,25 @@ C {devices/lab_pin.sym} 1120 -470 0 1 {name=l39 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {fold source 1.9 mA, 100 x MPB} 1140 -460 0 0 0.2 0.2 {}
 T {X 1.39 V (1.15 V at slow_cold)} 1140 -440 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MC L=0.25 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MC L=0.25 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=l41 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l42 sig_type=std_logic lab=CG}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l43 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l44 sig_type=std_logic lab=X}
-T {cascode 0.26 mA, near threshold, own well} 1540 -260 0 0 0.2 0.2 {}
+T {cascode 0.13 mA, MPR density, own well} 1540 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M1 L=0.5 W=1280 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l45 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {input 30 mS at 1.64 mA, L 0.5 for flicker} 1040 -150 0 0 0.2 0.2 {}
+T {input 32 mS at 1.75 mA, L 0.5 for flicker} 1040 -150 0 0 0.2 0.2 {}
 T {IN 0.65 V} 980 -230 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MNL L=1 W=208 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MNL L=1 W=104 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l49 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {output sink 26 x IB} 1540 -50 0 0 0.2 0.2 {}
+T {output sink 13 x IB, twice the decay slew} 1540 -50 0 0 0.2 0.2 {}
 T {OUT 0.65 V idle} 1560 -160 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=RF W=1.41 L=37.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -430 0 1 {name=l53 sig_type=std_logic lab=OUT}

@@ -45,57 +45,57 @@ C {devices/lab_pin.sym} 600 -730 0 1 {name=l7 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=l8 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {R1 6.0 k, R1 C1 4.5 ns} 560 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=C2 model=cap_mim_m3_1 W=9.03 L=9.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -730 0 1 {name=l10 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 800 -670 0 1 {name=l11 sig_type=std_logic lab=OUTA}
-T {C2 0.17 pF, C1/C2 = 4.4} 760 -620 0 0 0.2 0.2 {}
+T {C2 0.15 pF, C1/C2 = 4.9 for 2.2 mV/fC} 760 -620 0 0 0.2 0.2 {}
 T {S 1.00 V} 620 -760 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=M3 L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=M3 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -800 0 0 {name=l13 sig_type=std_logic lab=D1A}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l14 sig_type=std_logic lab=D1A}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l15 sig_type=std_logic lab=VDD}
-T {mirror load, short L keeps its pole high} 1040 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=M4 L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror load, gm half the pair's for noise} 1040 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=M4 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -830 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l17 sig_type=std_logic lab=D1A}
 C {devices/lab_pin.sym} 1420 -770 0 1 {name=l18 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {A 0.79 V} 1440 -740 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -800 0 0 {name=M6 L=0.25 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {A 0.56 V, D1A 0.62 V} 1440 -740 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -800 0 0 {name=M6 L=0.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -830 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 -800 0 0 {name=l21 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1720 -770 0 1 {name=l22 sig_type=std_logic lab=OUTA}
 C {devices/lab_pin.sym} 1720 -800 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {second stage 0.31 mA, 6 x M4 density} 1640 -900 0 0 0.2 0.2 {}
-T {OUTA 1.00 V idle, 0.52 V at 200 fC} 1740 -740 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=M1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second stage 0.31 mA, 3 x M4 at 4.4 x current} 1640 -900 0 0 0.2 0.2 {}
+T {OUTA 1.00 V idle, 0.44 V at 200 fC} 1740 -740 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=M1 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l24 sig_type=std_logic lab=D1A}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l25 sig_type=std_logic lab=SUMG}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=l26 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {input pair 50 uA each, 0.75 mS} 1040 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=M2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair 70 uA each, 1.2 mS, area for flicker} 1040 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=M2 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -530 0 1 {name=l28 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l29 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {TAIL 0.25 V} 1440 -460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -600 0 0 {name=CC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {TAIL 0.26 V} 1440 -460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -600 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -630 0 1 {name=l32 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1550 -570 0 1 {name=l33 sig_type=std_logic lab=CZ}
-T {Miller 0.13 pF, 70 deg at 0.4 GHz} 1570 -640 0 0 0.2 0.2 {}
+T {Miller 0.24 pF, 69 deg at 0.28 GHz} 1570 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1550 -400 0 0 {name=RZ W=5.73 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1550 -430 0 1 {name=l34 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1550 -370 0 1 {name=l35 sig_type=std_logic lab=OUTA}
 C {devices/lab_pin.sym} 1530 -400 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {nulling 0.5 k} 1570 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -250 0 0 {name=MT L=1 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -250 0 0 {name=MT L=1 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -280 0 1 {name=l37 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1230 -250 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1270 -220 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1270 -250 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {tail 10 x IB} 1190 -200 0 0 0.2 0.2 {}
+T {tail 14 x IB} 1190 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -250 0 0 {name=M7 L=1 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l41 sig_type=std_logic lab=OUTA}
 C {devices/lab_pin.sym} 1680 -250 0 0 {name=l42 sig_type=std_logic lab=IB}

@@ -16,35 +16,21 @@ goslope is the drift-tube readout channel of a muon-tomography scanner chip, on 
  IREF --> bias --> every block                          +--------------+
 ```
 
+The channel is the subcircuit `channel` in cells/channel.spice. It instantiates the eight leaf cells of xschem/ and ties the four loop-break pins that the loop-gain benches open. The self-test logic is rtl/selftest.sv, which runs in ngspice's d_cosim in the selftest bench.
+
 ## 2 Status
 
-The channel is in its first cut. The table below gives the state of each leaf block. No figure of the specification is measured yet, and every binding row stands open in signoff/pending with its reason.
+RESULTS_PLACEHOLDER
 
-| Block | State |
-|---|---|
-| csa | schematic drawn, one tt run (gain far too low, see design failure 3) |
-| shaper | not drawn |
-| disc | schematic drawn, netlists, not measured |
-| wilkinson | not drawn |
-| rundown_cmp | schematic drawn, netlists, not measured |
-| wilk_ctrl | schematic drawn, netlists, not measured |
-| bias | not drawn |
-| inject | schematic drawn, netlists, not simulated |
+## 3 Use
 
-The schematics in xschem/ were written by the scripts in xschem/gen/ and are kept as schematics from here on.
-
-## 3 Results
-
-No row of the specification is measured yet. The run of `.ci/run` on a clean clone of this commit ended SIGNOFF OPEN, with every row on the pending list. The only simulated figures are the scratch csa runs at tt on the schematic, recorded in doc/design_failures.rst.
-
-## 4 Use
-
-The sign-off command `signoff` is a tool that the project needs, and it must be on the PATH with xschem, ngspice and the sky130A PDK under PDK_ROOT. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
+The sign-off command `signoff` is a tool that the project needs, and it must be on the PATH with xschem, ngspice, Icarus Verilog and the sky130A PDK under PDK_ROOT. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | Action |
 |---|---|
 | `make netlist` | netlists every leaf schematic into build/xschem/ |
+| `make rtl` | compiles the self-test logic for d_cosim into build/rtl/ |
 | `make sim` | runs the pulse bench at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the netlists, pytest, then `signoff run signoff/goslope.toml` |
+| `make test` | runs what CI runs: the netlists, the logic, pytest, then `signoff run signoff/goslope.toml` |
 
-`make sim` fails until the pulse bench and the channel exist, and says so.
+On a fresh machine `make sim` and `make test` need only the tools above. `.ci/run` installs the Python packages (numpy, scipy, pytest) and then calls `make test`.
