@@ -22,6 +22,11 @@ The cascode gate was moved to VSS as a first step. The same tt run then settled 
 
 The first channel noise run (noise bench, tt, 27 C, schematic) gave an ENC of 5051 e against the 2500 e limit, and 5788 e at 105 C. The per-device listing of the same .noise run put the csa's IB diode (915 uV of the 1572 uV rms at OUT_SH), the bias block's mirror chain and the csa's fold and sink mirrors at the top. Their current noise is multiplied by mirror ratios of 100 to 200 into the fold node. The signal is shaped by Rf Cf, but the shaper passes voltage noise at the csa output flat (C1/C2) from the holder corner near 50 kHz up to the 4.5 ns poles, so bias noise in that band is not removed. The fix is to filter the fold-source and sink gates with a res_high_po and MIM low-pass well below the holder corner, and to give the shaper amplifier a larger input pair for its flicker noise.
 
+These are the recorded attempts at the ENC row, each from the noise bench at tt on the schematic.
+
+1. First channel run: 5051 e at 27 C, 5788 e at 105 C.
+2. RC filters of 1.2 us on the fold-source gate and 0.32 us on the sink and cascode gates, the output sink halved, the shaper input pair doubled in width with 40% more current: 2732 e at 27 C, 3124 e at 105 C. A 4.5 us filter on the fold-source gate gave 2723 e but left the csa output still settling at 10 us after power-up, so the start-up row missed. The remaining listing is the csa input device (485 uV at OUT_SH), the 50 ohm source (335 uV), Rf (235 uV), the shaper amplifier pair (300 uV), R1 (220 uV), the output sink (207 uV), the baseline holder (321 uV) and the Wilkinson loop amplifier (261 uV), with about 2.98 e per uV. The 50 ohm source, Rf, R1 and the input device's thermal noise alone set about 1870 e at 27 C and 2160 e at 105 C. The holder's share is close to kT/C2 for each of its devices and does not fall with its speed.
+
 4. Loop-gain current ratio with the wrong sign
 ----------------------------------------------
 
