@@ -31,3 +31,8 @@ These are the recorded attempts at the ENC row, each from the noise bench at tt 
 ----------------------------------------------
 
 The first loop-gain benches gave a csa phase margin of 288 degrees, because the current ratio of the double injection was taken as i/(1 + i) where it must be -i/(1 + i), with i the probe current from the driving side into the loaded side. A two-pole test loop with an ideal driving side had not shown the error, since there the current ratio is very large and the result does not depend on it. A csa-like test loop (gm into a loaded output, Rf and Cf into 20 pF) did show it against the hand result. With the sign mended both test loops agree with the hand result (crossover and phase within 0.1%), and the csa loop gives 107 degrees at tt.
+
+5. Self-test co-simulation stepped back in time
+-----------------------------------------------
+
+The first whole sign-off run stopped the selftest bench at fast_hot with "time reversal in Icarus Shim VPI". The d_cosim model had an output delay of 5 ps, so Icarus ran 5 ps ahead of each input event, and an analog step that ngspice accepted inside those 5 ps left ngspice behind Icarus, which cannot step back. The fix is an output delay of zero on the d_cosim model, after which the bench ran at all three corners with no such message in its logs.

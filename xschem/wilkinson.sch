@@ -21,7 +21,7 @@ C {devices/iopin.sym} 2700 340 0 0 {name=p11 lab=X}
 C {devices/ipin.sym} -400 580 0 0 {name=p12 lab=XS}
 T {loop break: the channel ties XS to X} -400 610 0 0 0.2 0.2 {}
 T {SH 1.00 V idle, 0.56 V at 200 fC; VBL 1.00 V; VCL 0.40 V} -400 580 0 0 0.2 0.2 {}
-T {idle supply 59 uA including IB} -400 610 0 0 0.2 0.2 {}
+T {idle supply 54 uA including IB} -400 610 0 0 0.2 0.2 {}
 
 T {---- bias and rundown mirror, 1 uA units ------------------------------------------} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,25 +97,25 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l45 sig_type=std_logic lab=TAIL1}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l46 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {tail 5 uA, TAIL1 0.27 V} 30 740 0 0 0.2 0.2 {}
+T {tail 5 uA, TAIL1 0.30 V} 30 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 700 0 0 {name=MT2 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 670 0 1 {name=l49 sig_type=std_logic lab=TAIL2}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l50 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 260 730 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 700 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {tail 5 uA, TAIL2 0.27 V} 270 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 700 0 0 {name=RS W=0.69 L=250 model=res_high_po spiceprefix=X mult=1}
+T {tail 5 uA, TAIL2 0.30 V} 270 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 700 0 0 {name=RS W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 670 0 1 {name=l53 sig_type=std_logic lab=TAIL1}
 C {devices/lab_pin.sym} 480 730 0 1 {name=l54 sig_type=std_logic lab=TAIL2}
 C {devices/lab_pin.sym} 460 700 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {118 kOhm degeneration, sets loop bandwidth and slew} 500 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=MIN1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {52 kOhm degeneration, 2.3 times the old Gm for less noise} 500 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 0 {name=MIN1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l56 sig_type=std_logic lab=LOAD1}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l57 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 740 730 0 1 {name=l58 sig_type=std_logic lab=TAIL1}
 C {devices/lab_pin.sym} 740 700 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {input on VBL, small gate load on X} 750 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 700 0 0 {name=MIN2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input on VBL, W 8 for gm and tail headroom} 750 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 700 0 0 {name=MIN2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 670 0 1 {name=l60 sig_type=std_logic lab=LOAD2}
 C {devices/lab_pin.sym} 940 700 0 0 {name=l61 sig_type=std_logic lab=XS}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l62 sig_type=std_logic lab=TAIL2}
@@ -157,6 +157,15 @@ C {devices/lab_pin.sym} 2380 700 0 0 {name=l85 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 2420 730 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 700 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {output pull-down, L 2 for gain} 2430 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2640 700 0 0 {name=RZ W=1.41 L=16.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 670 0 1 {name=l172 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2640 730 0 1 {name=l173 sig_type=std_logic lab=PGZ}
+C {devices/lab_pin.sym} 2620 700 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {4 kOhm lead zero, peak margin 38 to 51 deg} 2660 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 700 0 0 {name=CPG model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 670 0 1 {name=l175 sig_type=std_logic lab=PGZ}
+C {devices/lab_pin.sym} 2880 730 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {0.45 pF to VDD, halves the loop noise, slew limits more} 2900 740 0 0 0.2 0.2 {}
 
 T {---- pass device, copy and R_W ------------------------------------------------------} 0 880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RDP W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -181,11 +190,11 @@ C {devices/lab_pin.sym} 700 1000 0 0 {name=l99 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 740 1030 0 1 {name=l100 sig_type=std_logic lab=COPY}
 C {devices/lab_pin.sym} 740 1000 0 1 {name=l101 sig_type=std_logic lab=VDD}
 T {copy, beside MPASS} 750 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1000 0 0 {name=RW W=1.41 L=91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1000 0 0 {name=RW W=1.41 L=101 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 970 0 1 {name=l102 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 960 1030 0 1 {name=l103 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {R_W near 21 kOhm, final value from the channel run} 980 1040 0 0 0.2 0.2 {}
+T {R_W 23.9 kOhm, set for 1.5 ns/fC from the tt linearity run} 980 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MSX W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 1 {name=l105 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l106 sig_type=std_logic lab=IB}
