@@ -102,55 +102,65 @@ C {devices/lab_pin.sym} 1680 -250 0 0 {name=l42 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1720 -220 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 -250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {sink 30 x IB, vdsat 0.1 V for 0.25 V swing} 1640 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 -800 0 0 {name=MHB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 -830 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2030 -800 0 0 {name=l46 sig_type=std_logic lab=PH}
-C {devices/lab_pin.sym} 2070 -770 0 1 {name=l47 sig_type=std_logic lab=PH}
-C {devices/lab_pin.sym} 2070 -800 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 -800 0 0 {name=MHC L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -830 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2230 -800 0 0 {name=l50 sig_type=std_logic lab=PH}
-C {devices/lab_pin.sym} 2270 -770 0 1 {name=l51 sig_type=std_logic lab=NH}
-C {devices/lab_pin.sym} 2270 -800 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {two steps down from IB to a 7 nA tail} 2000 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 -800 0 0 {name=MHP1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Every node carries 0.1 uA or more, so the holder settles inside the reset.} 2000 -940 0 0 0.2 0.2 {}
+T {The divider passes 1/120 of the OTA output to SUM and the rest to VBL.} 2000 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 0 {name=MDR L=0.5 W=50.4 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -830 0 1 {name=l45 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l46 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2120 -770 0 1 {name=l47 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2120 -800 0 1 {name=l48 sig_type=std_logic lab=VBL}
+T {divider replica, same 0.42 um fingers,} 2000 -880 0 0 0.2 0.2 {}
+T {sets MDA near 30 nS in weak inversion} 2000 -860 0 0 0.2 0.2 {}
+T {VG 0.27 V} 2140 -760 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -550 0 0 {name=MDS L=6 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -580 0 1 {name=l49 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2080 -550 0 0 {name=l50 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 2120 -520 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 -550 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {0.1 uA from IB, VG settles in 1 us} 2040 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 -800 0 0 {name=MHP1 L=4 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 -830 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2430 -800 0 0 {name=l54 sig_type=std_logic lab=HD}
 C {devices/lab_pin.sym} 2470 -770 0 1 {name=l55 sig_type=std_logic lab=HD}
 C {devices/lab_pin.sym} 2470 -800 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2650 -800 0 0 {name=MHP2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -800 0 0 {name=MHP2 L=4 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -830 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2630 -800 0 0 {name=l58 sig_type=std_logic lab=HD}
-C {devices/lab_pin.sym} 2670 -770 0 1 {name=l59 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 2670 -770 0 1 {name=l59 sig_type=std_logic lab=HY}
 C {devices/lab_pin.sym} 2670 -800 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {load mirror 64 um2 for offset} 2430 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 -500 0 0 {name=MH1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load mirror 96 um2 for offset, W/L 6 for headroom} 2430 -880 0 0 0.2 0.2 {}
+T {HD 0.78 V (0.50 V at slow_cold)} 2490 -760 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2450 -500 0 0 {name=MH1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2470 -530 0 1 {name=l61 sig_type=std_logic lab=HD}
 C {devices/lab_pin.sym} 2430 -500 0 0 {name=l62 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} 2470 -470 0 1 {name=l63 sig_type=std_logic lab=HT}
 C {devices/lab_pin.sym} 2470 -500 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 -500 0 0 {name=MH2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2670 -530 0 1 {name=l65 sig_type=std_logic lab=SUM}
+C {sky130_fd_pr/nfet_01v8.sym} 2650 -500 0 0 {name=MH2 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2670 -530 0 1 {name=l65 sig_type=std_logic lab=HY}
 C {devices/lab_pin.sym} 2630 -500 0 0 {name=l66 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 2670 -470 0 1 {name=l67 sig_type=std_logic lab=HT}
 C {devices/lab_pin.sym} 2670 -500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {pair at 3.5 nA each, 95 nS, loop 3 us} 2430 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 -250 0 0 {name=MHA L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2070 -280 0 1 {name=l69 sig_type=std_logic lab=PH}
-C {devices/lab_pin.sym} 2030 -250 0 0 {name=l70 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 2070 -220 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2070 -250 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 -250 0 0 {name=MHD L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -280 0 1 {name=l73 sig_type=std_logic lab=NH}
-C {devices/lab_pin.sym} 2230 -250 0 0 {name=l74 sig_type=std_logic lab=NH}
-C {devices/lab_pin.sym} 2270 -220 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2270 -250 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 -250 0 0 {name=MHT L=11 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair 0.37 uA each, gm 10 uS, near weak inversion} 2430 -440 0 0 0.2 0.2 {}
+T {HY 1.00 V, HT 0.40 V} 2690 -460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -250 0 0 {name=MHT L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2570 -280 0 1 {name=l77 sig_type=std_logic lab=HT}
-C {devices/lab_pin.sym} 2530 -250 0 0 {name=l78 sig_type=std_logic lab=NH}
+C {devices/lab_pin.sym} 2530 -250 0 0 {name=l78 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2570 -220 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2570 -250 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {holder tail about 7 nA, bias never switched} 2490 -200 0 0 0.2 0.2 {}
+T {tail 0.75 uA, IB / 13, never switched} 2490 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 -300 0 0 {name=MDB L=0.5 W=50.4 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -330 0 1 {name=l69 sig_type=std_logic lab=HY}
+C {devices/lab_pin.sym} 2230 -300 0 0 {name=l70 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2270 -270 0 1 {name=l71 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2270 -300 0 1 {name=l72 sig_type=std_logic lab=HY}
+T {dump to VBL, 120 fingers} 2190 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2750 -300 0 0 {name=MDA L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2770 -330 0 1 {name=l73 sig_type=std_logic lab=HY}
+C {devices/lab_pin.sym} 2730 -300 0 0 {name=l74 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2770 -270 0 1 {name=l75 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 2770 -300 0 1 {name=l76 sig_type=std_logic lab=HY}
+T {one finger to SUM, holder 100 nS, loop 3 us} 2690 -240 0 0 0.2 0.2 {}
+T {its 30 nS passes SUM - VBL at 0.3 to OUT} 2690 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 -700 0 0 {name=RO W=1.41 L=18.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3000 -730 0 1 {name=l81 sig_type=std_logic lab=OUTA}
 C {devices/lab_pin.sym} 3000 -670 0 1 {name=l82 sig_type=std_logic lab=OUT}
