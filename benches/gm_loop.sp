@@ -9,23 +9,22 @@ goslope gm_loop bench, V-I converter loop at idle and at the 200 fC peak
 .param level=1.0
 
 vdd      vdd 0 {vdd}
-xdrive   iref vbl gate inj_hi inj_lo vdd 0 drive
-xbias    iref por vcl vrd ib_csa ib_sh ib_disc ib_wil ib_rc ib_ctl vdd 0 bias
-* bias outputs not used here end in loads near a diode's level
-rload1   ib_csa 0 60k
-rload2   ib_sh 0 60k
-rload3   ib_disc 0 60k
-rload4   ib_ctl 0 60k
-rload5   ib_wil 0 60k
-rload6   ib_rc 0 60k
 
 * ----------------------------------------------------------------------------
 * core in its window, OUT_SH held through the shaper's output network
 * ----------------------------------------------------------------------------
 * OUT_SH comes from a source through R_o and C_o, as from the shaper. The
 * window is open, and a bench source holds C_W mid-range so the copy current
-* has a DC path and the copy stays in saturation.
-.subckt held_core SH_SOURCE X XS VBL VCL VRD IB_WIL IB_RC VDD VSS
+* has a DC path and the copy stays in saturation. Each probe copy has its own
+* references and bias: a shared VBL lets the 1 A current injection of one copy
+* disturb the loop of the other.
+.subckt held_core SH_SOURCE X XS VDD VSS
+xdrive   iref vbl gate inj_hi inj_lo VDD VSS drive
+xbias    iref por vcl vrd ib_csa ib_sh ib_disc ib_wil ib_rc ib_ctl VDD VSS bias
+rload1   ib_csa VSS 60k
+rload2   ib_sh VSS 60k
+rload3   ib_disc VSS 60k
+rload4   ib_ctl VSS 60k
 rshaper  SH_SOURCE sh 4.5k
 cshaper  sh VSS 1p
 vinteg   integ VSS {vdd}
@@ -33,8 +32,8 @@ vrun     run VSS 0
 vclamp   clamp VSS 0
 vcw      cw_source VSS 0.55
 rcw      cw_source cw 1k
-xcore    sh VBL integ run clamp VCL cw X XS IB_WIL VDD VSS wilkinson
-xrundown cw VRD cmp IB_RC VDD VSS rundown_cmp
+xcore    sh vbl integ run clamp vcl cw X XS ib_wil VDD VSS wilkinson
+xrundown cw vrd cmp ib_rc VDD VSS rundown_cmp
 ccmp     cmp VSS 10f
 .ends held_core
 
@@ -43,18 +42,12 @@ vlevel   sh_source 0 {level}
 * ----------------------------------------------------------------------------
 * probe at the break, X driving and XS loaded
 * ----------------------------------------------------------------------------
-xvoltage sh_source x_v xs_v vbl vcl vrd ib_wil_v ib_rc_v vdd 0 held_core
+xvoltage sh_source x_v xs_v vdd 0 held_core
 vinject  x_v xs_v dc 0 ac 1
 
-xcurrent sh_source x_i xs_i vbl vcl vrd ib_wil_i ib_rc_i vdd 0 held_core
+xcurrent sh_source x_i xs_i vdd 0 held_core
 vsense   x_i xs_i dc 0
 iinject  0 xs_i dc 0 ac 1
-
-* both copies take their bias currents from the bench
-iwil_v   vdd ib_wil_v 10u
-irc_v    vdd ib_rc_v 10u
-iwil_i   vdd ib_wil_i 10u
-irc_i    vdd ib_rc_i 10u
 
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
 .control

@@ -36,3 +36,8 @@ The first loop-gain benches gave a csa phase margin of 288 degrees, because the 
 -----------------------------------------------
 
 The first whole sign-off run stopped the selftest bench at fast_hot with "time reversal in Icarus Shim VPI". The d_cosim model had an output delay of 5 ps, so Icarus ran 5 ps ahead of each input event, and an analog step that ngspice accepted inside those 5 ps left ngspice behind Icarus, which cannot step back. The fix is an output delay of zero on the d_cosim model, after which the bench ran at all three corners with no such message in its logs.
+
+6. Two loop probes sharing one VBL
+----------------------------------
+
+The gm_loop bench first gave a peak phase margin of 44.4 degrees at tt and 35.2 degrees at fast_hot. Its voltage-injection and current-injection copies of the core took VBL from one bench source through 100 ohm, and the 1 A current injection at XS of one copy reached the shared VBL through the input pair and disturbed the loop of the other, with a false resonance near 30 MHz. With its own references and bias in each copy the bench gives 69.4, 78.5 and 62.1 degrees at tt, slow_cold and fast_hot, in line with a single-circuit run of the two injections one after the other and with a direct break at the XS gate (71.8 degrees at the tt peak). The core was not changed.

@@ -38,3 +38,27 @@ R2 self-test wraps a long count or waits for ever       held      as row 14     
 R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop
 R4 reset switch across C2 barely conducts at slow_cold  held      as row 16                                             startup at slow_cold
 == ==================================================== ========= ===================================================== ===============================
+
+2 Departures from the plan
+--------------------------
+
+Two choices of the landed cells differ from the plan, each on the strength of a block run at tt. The table below gives them with the run that decided each.
+
+== ==================================================== ===================================================== ===============================
+#  Plan                                                 Landed, and why                                       Run
+== ==================================================== ===================================================== ===============================
+D1 disc with a cross-coupled load for hysteresis        resistor loads with a 1.5 uA current steered by the   disc block bench at tt
+                                                        output; the cross-coupled first cut took 34.6 ns at
+                                                        10 mV overdrive with 0.6 mV of hysteresis
+D2 disc offset 1.0 mV sigma with 22 um2 a device        48 um2 input devices, because the kit's nfet          60 mismatch samples at tt
+                                                        mismatch came out near 5.8 mV um, not 3.36
+D3 csa cascode gate 0 to 0.1 V above VSS from a replica a replica diode fed through a resistor from VDD, so   csa block bench at tt
+                                                        the fold node tracks VDD and the resistor corner
+                                                        (0.51 V at tt); a gate near VSS lets the fold node
+                                                        follow the pfet threshold down to about 0.65 V at
+                                                        fast_hot
+D4 holder running at a few nA                           holder at 0.1 uA and more with a 1/120 current        startup at tt
+                                                        divider into the summing node, because its nA nodes
+                                                        were still settling 5 us after the reset and OUT_SH
+                                                        drifted 70 mV
+== ==================================================== ===================================================== ===============================

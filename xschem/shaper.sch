@@ -27,6 +27,19 @@ L 4 1000 -970 1900 -970 {}
 T {Baseline holder} 2000 -1000 0 0 0.3 0.3 {}
 L 4 2000 -970 2800 -970 {}
 T {Output pole} 2900 -1000 0 0 0.3 0.3 {}
+T {Wire loads} 2900 -400 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2900 -300 0 0 {name=CWS m=1 value=3f}
+C {devices/lab_pin.sym} 2900 -330 0 1 {name=l146 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 2900 -270 0 1 {name=l147 sig_type=std_logic lab=VSS}
+T {wire load} 2860 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3050 -300 0 0 {name=CWA m=1 value=8f}
+C {devices/lab_pin.sym} 3050 -330 0 1 {name=l148 sig_type=std_logic lab=OUTA}
+C {devices/lab_pin.sym} 3050 -270 0 1 {name=l149 sig_type=std_logic lab=VSS}
+T {wire load} 3010 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 -300 0 0 {name=CWO m=1 value=8f}
+C {devices/lab_pin.sym} 3200 -330 0 1 {name=l150 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3200 -270 0 1 {name=l151 sig_type=std_logic lab=VSS}
+T {wire load} 3160 -250 0 0 0.2 0.2 {}
 L 4 2900 -970 3300 -970 {}
 T {Reset transconductor, on while POR is high} 1000 100 0 0 0.3 0.3 {}
 L 4 1000 130 2700 130 {}

@@ -161,7 +161,7 @@ C {sky130_fd_pr/res_high_po.sym} 2640 700 0 0 {name=RZ W=1.41 L=16.4 model=res_h
 C {devices/lab_pin.sym} 2640 670 0 1 {name=l172 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2640 730 0 1 {name=l173 sig_type=std_logic lab=PGZ}
 C {devices/lab_pin.sym} 2620 700 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {4 kOhm lead zero, peak margin 38 to 51 deg} 2660 740 0 0 0.2 0.2 {}
+T {4 kOhm lead zero, peak margin 62 to 79 deg} 2660 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 700 0 0 {name=CPG model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2880 670 0 1 {name=l175 sig_type=std_logic lab=PGZ}
 C {devices/lab_pin.sym} 2880 730 0 1 {name=l176 sig_type=std_logic lab=VDD}
