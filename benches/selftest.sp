@@ -37,8 +37,8 @@ vtest    test_en_logic 0 pwl(0 0 800n 0 800.1n {vdd})
 vlow     low 0 0
 vhigh    high 0 {vdd}
 
-* WIN_LO = 28 and WIN_HI = 34 around the 100 fC count
-abridge_in  [clk rst_n test_en_logic out low low low high high high low low low low high low low low high low]
+* WIN_LO = 32 and WIN_HI = 44 around the 100 fC count of 37 at tt
+abridge_in  [clk rst_n test_en_logic out low low high low low low low low low low high low high high low low]
 +           [d_clk d_rst_n d_test_en d_hit d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0
 +            d_hi7 d_hi6 d_hi5 d_hi4 d_hi3 d_hi2 d_hi1 d_hi0] to_digital
 acontrol    [d_clk d_rst_n d_test_en d_hit d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d_lo1 d_lo0

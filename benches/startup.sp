@@ -21,7 +21,7 @@ cout     out 0 50f
 .control
 set num_threads=1
 save v(out) v(xch.sh) v(xch.xclosed.por)
-tran 0.5n 12.6u 0 2n uic
+tran 0.5n 12.6u 0 0.5n uic
 write startup.raw v(out) v(xch.sh) v(xch.xclosed.por)
 .endc
 .end

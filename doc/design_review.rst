@@ -42,7 +42,7 @@ R4 reset switch across C2 barely conducts at slow_cold  held      as row 16     
 2 Departures from the plan
 --------------------------
 
-Two choices of the landed cells differ from the plan, each on the strength of a block run at tt. The table below gives them with the run that decided each.
+Six choices of the landed cells differ from the plan, each on the strength of a run at tt. The table below gives them with the run that decided each.
 
 == ==================================================== ===================================================== ===============================
 #  Plan                                                 Landed, and why                                       Run
@@ -61,4 +61,10 @@ D4 holder running at a few nA                           holder at 0.1 uA and mor
                                                         divider into the summing node, because its nA nodes
                                                         were still settling 5 us after the reset and OUT_SH
                                                         drifted 70 mV
+D5 csa input device with L of 0.5 um or more           L 0.15 um at 96 fingers and 2.07 mA, whose flicker    noise at tt, 27 and 105 C
+                                                        share at OUT_SH stayed near 224 uV while its thermal
+                                                        share fell from 423 to 317 uV
+D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 4.9 for 2.09 mV/fC, because R_W and the disc  pulse at tt
+                                                        load OUT_SH more than planned; the amplifier output
+                                                        still stays above 0.44 V at 200 fC
 == ==================================================== ===================================================== ===============================

@@ -126,7 +126,7 @@ so the window cannot restart during the rundown.} 2000 380 0 0 0.2 0.2 {}
 
 T {hit latch} -400 560 0 0 0.3 0.3 {}
 L 4 -400 590 4000 590 {}
-T {HIT_SET_B = nand(DISC, ARM)} -400 610 0 0 0.2 0.2 {}
+T {HIT_SET_B = nand(DISC, ARM_DELAYED)} -400 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MSETN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l59 sig_type=std_logic lab=HIT_SET_B}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l60 sig_type=std_logic lab=DISC}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 20 700 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {nand stack, 2x width} -40 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MSETN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l63 sig_type=std_logic lab=HIT_SET_STACK}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l64 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l64 sig_type=std_logic lab=ARM_DELAYED}
 C {devices/lab_pin.sym} 220 730 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 700 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {nand stack, 2x width} 160 750 0 0 0.2 0.2 {}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 420 700 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {nand pull-up} 360 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MSETP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l72 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l72 sig_type=std_logic lab=ARM_DELAYED}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l73 sig_type=std_logic lab=HIT_SET_B}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {nand pull-up} 560 750 0 0 0.2 0.2 {}
@@ -317,6 +317,19 @@ C {devices/lab_pin.sym} 3380 1000 0 0 {name=l176 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 3420 1030 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 1000 0 1 {name=l178 sig_type=std_logic lab=VSS}
 T {nor pull-down} 3360 1050 0 0 0.2 0.2 {}
+T {ARM_DELAYED = ARM through 10 ns} 3600 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 1000 0 0 {name=RARM W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 970 0 1 {name=l279 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 3600 1030 0 1 {name=l280 sig_type=std_logic lab=ARM_DELAYED}
+C {devices/lab_pin.sym} 3580 1000 0 0 {name=l281 sig_type=std_logic lab=VSS}
+T {19 kOhm, arm delay} 3560 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 1000 0 0 {name=CARM model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 970 0 1 {name=l282 sig_type=std_logic lab=ARM_DELAYED}
+C {devices/lab_pin.sym} 3800 1030 0 1 {name=l283 sig_type=std_logic lab=VSS}
+T {0.5 pF, arm delay} 3760 1050 0 0 0.2 0.2 {}
+T {ARM clears from HIT and reaches the hit latch only through this RC, so
+a rising DISC sets HIT before the latch can see ARM fall, even when
+the simulator takes the whole DISC edge in one 2 ns step.} 3560 1090 0 0 0.2 0.2 {}
 
 T {window and rundown end} -400 1160 0 0 0.3 0.3 {}
 L 4 -400 1190 4000 1190 {}
