@@ -192,3 +192,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -400 0 0 {name=CF model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 2200 -430 0 1 {name=l56 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2200 -370 0 1 {name=l57 sig_type=std_logic lab=FB}
 T {Cf 0.5 pF, 2 mV/fC} 2160 -330 0 0 0.2 0.2 {}
+T {Wire loads} 1950 -100 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2000 0 0 0 {name=CWX m=1 value=10f}
+C {devices/lab_pin.sym} 2000 -30 0 1 {name=l95 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {wire load} 1960 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2150 0 0 0 {name=CWO m=1 value=10f}
+C {devices/lab_pin.sym} 2150 -30 0 1 {name=l97 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2150 30 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {wire load} 2110 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 0 0 0 {name=CWI m=1 value=10f}
+C {devices/lab_pin.sym} 2300 -30 0 1 {name=l99 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {wire load} 2260 50 0 0 0.2 0.2 {}
