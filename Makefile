@@ -11,7 +11,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl sim test pytest signoff clean
+.PHONY: all deps netlist rtl sim test pytest signoff clean
 
 all: netlist rtl
 
@@ -27,18 +27,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
 
+# Python packages of the measurements and their tests
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@touch $@
+
 # self-test logic for d_cosim in the selftest bench
 build/rtl/selftest_cosim.vvp: rtl/selftest_cosim.sv rtl/selftest.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-sim: netlist rtl
+sim: deps netlist rtl
 	signoff sim $(CONFIG) pulse --corner tt
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: deps netlist rtl
 	signoff run $(CONFIG)
 
 test: netlist rtl pytest signoff

@@ -68,11 +68,14 @@ The design failures met so far, with their causes and fixes, are in doc/design_f
 
 The sign-off command `signoff` is a tool that the project needs, and it must be on the PATH with xschem, ngspice, Icarus Verilog and the sky130A PDK under PDK_ROOT. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 
+The Makefile has the targets below.
+
 | Command | Action |
 |---|---|
 | `make netlist` | netlists every leaf schematic into build/xschem/ |
 | `make rtl` | compiles the self-test logic for d_cosim into build/rtl/ |
 | `make sim` | runs the pulse bench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the netlists, the logic, pytest, then `signoff run signoff/goslope.toml` |
+| `make deps` | installs the Python packages of the measurements |
 
-On a fresh machine `make sim` and `make test` need only the tools above. `.ci/run` installs the Python packages (numpy, scipy, pytest) and then calls `make test`.
+On a fresh machine both `make sim` and `make test` install the Python packages that they use (numpy, scipy and pytest, through pip), and need only the tools above besides. `.ci/run` checks for those tools and then calls `make test`.
