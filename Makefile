@@ -11,7 +11,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test pytest signoff clean
+.PHONY: all deps netlist rtl sim test pytest signoff crossings offset-cold clean
 
 all: netlist rtl
 
@@ -50,6 +50,20 @@ signoff: deps netlist rtl
 	signoff run $(CONFIG)
 
 test: netlist rtl pytest signoff
+
+# runs outside CI, recorded in doc/crossings.rst
+CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high
+CROSSING_BENCHES := pulse startup linearity selftest csa_loop shaper_loop holder_loop gm_loop
+
+crossings: deps netlist rtl
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner | head -1; \
+	    done; \
+	done
+
+offset-cold: deps netlist rtl
+	signoff sim $(CONFIG) offset --corner slow_cold --samples 30
 
 clean:
 	rm -rf build

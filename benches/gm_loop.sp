@@ -63,7 +63,7 @@ foreach level 1.0 0.56
   let loop_deg = 180 / pi * cph(loop_gain)
   meas ac crossover when loop_db=0 fall=1
   meas ac phase find loop_deg at=crossover
-  let margin = 180 + phase
+  let margin = 180 + phase - 360 * ceil(phase / 360)
   if $level > 0.9
     set pm_idle = $&margin
   else

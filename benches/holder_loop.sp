@@ -33,7 +33,8 @@ let loop_deg = 180 / pi * cph(loop_gain)
 meas ac crossover when loop_db=0 fall=1
 meas ac phase find loop_deg at=crossover
 meas ac low_frequency_db find loop_db at=100
-let pm_deg = 180 + phase
+* wrap to (-360, 0] so an unwrapping offset cannot pass for margin
+let pm_deg = 180 + phase - 360 * ceil(phase / 360)
 echo "pm_deg = $&pm_deg"
 .endc
 .end
