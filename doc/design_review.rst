@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one run of `signoff run signoff/goslope.toml` on commit 3f32bd1, on the schematic, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 0.81%. Rows 13 and R1 stay open in signoff/pending until the Wilkinson core is drawn and extracted. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around a fixed-width HIT stand-in.
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one run of `signoff run signoff/goslope.toml` on commit 3f32bd1, on the schematic, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 0.81%. The runs at the crossings of the ranges and a 30-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time misses at the hot crossing (18.81 ns), which covers row 12 and stays open. Rows 13 and R1 stay open in signoff/pending until the Wilkinson core is drawn and extracted. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around a fixed-width HIT stand-in.
 
 == ==================================================== ========= ===================================================== ===============================
 #  Failing case                                         Severity  Fix                                                   Covered by
@@ -20,11 +20,11 @@ The channel plan was reviewed by hand calculation before design work, and again 
 5  peaking time without the input pole                  blocking  three 4.5 ns RC poles, CSA load 0.75 pF               pulse
 6  shaper offset times its DC gain                      risk      capacitive gain, holder as DC feedback                offset, holder_loop
 7  no path for the V-I current into C_W                 blocking  gate-coupled PMOS copy with standing current          linearity, gm_loop
-8  offset row read as running at every corner           risk      30-sample budget of 0.7 fC                            offset at tt, slow_cold open
+8  offset row read as running at every corner           risk      30-sample budget of 0.7 fC                            offset at tt and slow_cold
 9  holder too weak for start-up or too strong           blocking  power-on reset, holder 2 to 5 us                      startup, double
 10 slope without R_W load and holder loss               blocking  two-stage amplifier, R_W from a tt run                linearity, pulse
 11 GATE range inside no input window                    risk      GATE 0.1 to 0.4 V on a PMOS window comparator         pulse
-12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS at 105 C                         pulse at fast_hot, crossing open
+12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS at 105 C                         pulse at the hot crossing, missed
 13 linearity and double rows met on the schematic core  blocking  own configuration for the drawn core                  pending until the core is drawn
 14 self-test passes a faulty channel or never ends      blocking  clear at start, saturate, time-out with PASS low      logic_bench
 15 V-I loop margin taken at idle only                   risk      gm_loop at idle and at the 200 fC peak level          gm_loop

@@ -62,6 +62,8 @@ The leaf cells run at the operating points below (tt, from the block benches and
 | bias | pfet mirror copies of IREF, VCL 0.40 V and VRD 0.38 V, power-on reset at 4 us | 0.079 mA |
 | inject | 100 fF MIM with a CMOS driver between INJ_HI and INJ_LO | none idle |
 
+The channel benches were also run outside CI at four crossings of the ranges (`make crossings`, recorded in doc/crossings.rst). Every figure holds there but the peaking time at ff, 1.98 V, 105 C with res and cap high, which is 18.81 ns against 18 ns and stays open in signoff/pending.
+
 The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review of the plan with its covering runs is in doc/design_review.rst.
 
 ## 3 Use
