@@ -41,12 +41,12 @@ C {devices/lab_pin.sym} 580 20 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 620 50 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {second-stage tail 40 uA} 560 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 20 0 0 {name=MH L=1 W=0.62 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 20 0 0 {name=MH L=4.8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -10 0 1 {name=l13 sig_type=std_logic lab=HYST}
 C {devices/lab_pin.sym} 880 20 0 0 {name=l14 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {hysteresis 1.5 uA, 2.7 mV} 860 70 0 0 0.2 0.2 {}
+T {hysteresis 0.8 uA, 3 mV} 860 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 20 0 0 {name=MS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=l17 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 1180 20 0 0 {name=l18 sig_type=std_logic lab=IB}
@@ -56,13 +56,13 @@ T {third-stage sink 10 uA} 1160 70 0 0 0.2 0.2 {}
 
 T {input stage} -300 140 0 0 0.3 0.3 {}
 L 4 -300 170 1800 170 {}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RA W=1.41 L=46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RA W=2.85 L=93 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l22 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {load 10.6k, 0.5 V drop} -40 310 0 0 0.2 0.2 {}
+T {load 10.6k, 0.5 V drop, wide for matching} -40 310 0 0 0.2 0.2 {}
 T {A 1.17 V idle} 10 280 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 300 260 0 0 {name=RB W=1.41 L=46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 260 0 0 {name=RB W=2.85 L=93 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l25 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l26 sig_type=std_logic lab=VSS}
@@ -71,13 +71,20 @@ T {B 1.38 V idle} 310 280 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M1 L=0.5 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l28 sig_type=std_logic lab=SH}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l29 sig_type=std_logic lab=TAIL}
+N 620 290 700 290 {lab=SA}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=RSA W=5.73 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l29 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 680 320 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {750 ohm, holds hysteresis over corners} 720 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {48 um2 for 0.9 mV sigma} 560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M2 L=0.5 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l32 sig_type=std_logic lab=THR}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l33 sig_type=std_logic lab=TAIL}
+N 920 290 1000 290 {lab=SB}
+C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=RSB W=5.73 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l33 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 980 320 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {weak inversion, 1 mS each} 860 310 0 0 0.2 0.2 {}
 
@@ -101,26 +108,26 @@ with 2 to 4 mV a cross-coupled load regenerates too slowly
 
 T {second stage} -300 620 0 0 0.3 0.3 {}
 L 4 -300 650 1800 650 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=M3 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l43 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l44 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l45 sig_type=std_logic lab=TAIL2}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {pair, offset /10 at input} -40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair, 8 um2, offset /4 at input} -40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=M4 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l47 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 280 760 0 0 {name=l48 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 790 0 1 {name=l49 sig_type=std_logic lab=TAIL2}
 C {devices/lab_pin.sym} 320 760 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {pair, 20 uA each} 260 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 760 0 0 {name=M5 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l52 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l53 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {mirror diode} 560 810 0 0 0.2 0.2 {}
 T {MIRROR 0.65 V} 630 800 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 900 760 0 0 {name=M6 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 760 0 0 {name=M6 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 730 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 760 0 0 {name=l56 sig_type=std_logic lab=MIRROR}
 C {devices/lab_pin.sym} 920 790 0 1 {name=l57 sig_type=std_logic lab=S2}
@@ -130,7 +137,7 @@ T {S2 0.41 V idle, 1.72 V fired} 930 800 0 0 0.2 0.2 {layer=8}
 
 T {output} -300 880 0 0 0.3 0.3 {}
 L 4 -300 910 1800 910 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=M7 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1020 0 0 {name=l60 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 20 1050 0 1 {name=l61 sig_type=std_logic lab=S3}
