@@ -63,7 +63,7 @@ crossings: deps netlist rtl
 	done
 
 offset-cold: deps netlist rtl
-	signoff sim $(CONFIG) offset --corner slow_cold --samples 30
+	signoff sim $(CONFIG) offset --corner slow_cold --samples 100
 
 clean:
 	rm -rf build
