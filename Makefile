@@ -5,19 +5,22 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON   ?= python3
 CONFIG   := signoff/goslope.toml
 
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl sim test pytest signoff crossings offset-cold clean
+.PHONY: all deps netlist rtl layout layout-plot sim test pytest signoff crossings offset-cold clean
 
 all: netlist rtl
 
 netlist: $(NETLISTS)
 
 rtl: build/rtl/selftest_cosim.vvp
+
+layout: build/layout/wilkinson.gds
 
 # xschem needs its own folder under HOME, and one undo buffer in memory so
 # that parallel runs do not clash
@@ -26,6 +29,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
+
+# Magic writes the generated device cells beside the top cell, and goes on
+# after a Tcl error, so its outputs are removed first and checked after
+build/layout/wilkinson.gds build/layout/wilkinson.mag &: layout/wilkinson.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/wilkinson.tcl) < /dev/null > wilkinson.log 2>&1
+	@if grep -q "^Error\|invalid command\|can't read\|wrong # args" $(@D)/wilkinson.log; then \
+	    cat $(@D)/wilkinson.log; exit 1; fi
+	@test -s $(@D)/wilkinson.gds -a -s $(@D)/wilkinson.mag || \
+	    { echo "magic wrote no layout"; cat $(@D)/wilkinson.log; exit 1; }
+
+# picture of the drawn core for the datasheet, committed
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/wilkinson.gds
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/wilkinson_layout.png
 
 # Python packages of the measurements and their tests
 deps: build/.deps
@@ -46,10 +66,11 @@ sim: deps netlist rtl
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist rtl
+signoff: deps netlist rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/wilkinson.toml
 
-test: netlist rtl pytest signoff
+test: netlist rtl layout pytest signoff
 
 # runs outside CI, recorded in doc/crossings.rst
 CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high

@@ -25,8 +25,8 @@ rinj_lo  inj_lo_source INJ_LO 50
 cinj_lo  INJ_LO VSS 10p
 .ends drive
 
-* threshold 10 fC below the baseline at the tt gain of 2.09 mV/fC (pulse bench)
-.subckt threshold THR VSS vbl=1.0 below=21m
+* threshold 10 fC below the baseline at the tt gain of 2.15 mV/fC (pulse bench)
+.subckt threshold THR VSS vbl=1.0 below=21.5m
 vthr     thr_source VSS {vbl-below}
 rthr     thr_source THR 100
 cthr     THR VSS 10p

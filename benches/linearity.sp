@@ -23,12 +23,18 @@ cout     out 0 50f
 * baseline holder's residue of the one before.
 .control
 set num_threads=1
-save v(out) v(xch.sh)
+save v(out) v(xch.sh) v(xch.xclosed.xshaper.outa)
 foreach charge 20e-15 40e-15 70e-15 100e-15 140e-15 200e-15
   alterparam charge = $charge
   reset
   tran 0.1n 900n 0 0.2n
   write linearity_{$charge}.raw v(out) v(xch.sh)
 end
+
+* amplifier swing at 200 fC
+* The plot left after the loop is the 200 fC run. The amplifier output swings
+* further than OUT_SH and must stay above 0.25 V for its output stage.
+meas tran amp_lowest min v(xch.xclosed.xshaper.outa) from=100n to=400n
+echo "amp_low_v = $&amp_lowest"
 .endc
 .end

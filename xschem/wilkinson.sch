@@ -201,14 +201,6 @@ C {devices/lab_pin.sym} 1180 1000 0 0 {name=l106 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {standing 4 uA, ten times the undershoot} 1230 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 1000 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} 1440 970 0 1 {name=l109 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1440 1030 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {wire load} 1460 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 1000 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 1680 970 0 1 {name=l111 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1680 1030 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {wire load} 1700 1040 0 0 0.2 0.2 {}
 
 T {---- window steering and standing-current sink -------------------------------------} 0 1180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MSI W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -247,10 +239,6 @@ C {devices/lab_pin.sym} 1180 1300 0 0 {name=l134 sig_type=std_logic lab=INTEG_B}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l135 sig_type=std_logic lab=STANDING}
 C {devices/lab_pin.sym} 1220 1300 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {parks the sink near 1 V outside the window} 1230 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 1300 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 1440 1270 0 1 {name=l137 sig_type=std_logic lab=COPY}
-C {devices/lab_pin.sym} 1440 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {wire load} 1460 1340 0 0 0.2 0.2 {}
 
 T {---- rundown switch, C_W and clamp -----------------------------------------------------} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MRI W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -275,10 +263,6 @@ C {devices/lab_pin.sym} 700 1600 0 0 {name=l150 sig_type=std_logic lab=CLAMP}
 C {devices/lab_pin.sym} 740 1630 0 1 {name=l151 sig_type=std_logic lab=VCL}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {clamp to VCL, 1.4 V gate drive at 0.4 V} 750 1640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 1600 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 960 1570 0 1 {name=l153 sig_type=std_logic lab=CW}
-C {devices/lab_pin.sym} 960 1630 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {wire load} 980 1640 0 0 0.2 0.2 {}
 
 T {---- control inverters ----------------------------------------------------------------} 0 1780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MI1N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
