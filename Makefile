@@ -60,7 +60,7 @@ build/rtl/selftest_cosim.vvp: rtl/selftest_cosim.sv rtl/selftest.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-sim: deps netlist rtl
+sim: deps netlist rtl layout
 	signoff sim $(CONFIG) pulse --corner tt
 
 pytest: deps
@@ -76,14 +76,14 @@ test: netlist rtl layout pytest signoff
 CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high
 CROSSING_BENCHES := pulse startup linearity selftest csa_loop shaper_loop holder_loop gm_loop
 
-crossings: deps netlist rtl
+crossings: deps netlist rtl layout
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner | head -1; \
 	    done; \
 	done
 
-offset-cold: deps netlist rtl
+offset-cold: deps netlist rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 100
 
 clean:

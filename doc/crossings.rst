@@ -43,4 +43,7 @@ gm_loop pm_deg                   45         66.0              69.0           75.
 
 The peaking time misses at hot_passives_high, the hot crossing that the design review flags for the peaking time. There the RC products of the two shaper poles and of Rf Cf are about 27% above typical and the csa is at its slowest, and the peak comes 18.81 ns after the start of the pulse. This case is listed in signoff/pending and is not mended yet. The width line comes closest to its limit at cold_passives_low (1.56%).
 
-A 30-sample mismatch run of the offset bench at slow_cold (``make offset-cold``, same circuits) gave a threshold offset sigma of 0.88 fC against the 1.5 fC limit, where the CI run at tt gives 0.70 fC.
+3 Mismatch at slow_cold
+----------------------
+
+A 100-sample mismatch run of the offset bench at slow_cold (``make offset-cold``, fixed seeds, on the circuits of commit fd76ba5 with the extracted Wilkinson core) gave a threshold offset sigma of 0.86 fC against the 1.5 fC limit. The gain over the samples was 1.98 to 2.02 mV/fC, the discriminator's own offset had a sigma of 1.01 mV, and the hysteresis stayed between 2.35 and 2.99 mV. An earlier 30-sample run at slow_cold, on the circuits of commit 3f32bd1, gave 0.88 fC.

@@ -80,6 +80,6 @@ The Makefile has the targets below.
 | `make test` | runs what CI runs: the netlists, the logic, pytest, then `signoff run signoff/goslope.toml` |
 | `make deps` | installs the Python packages of the measurements |
 | `make crossings` | runs the channel benches at the crossings of the ranges, outside CI |
-| `make offset-cold` | runs 30 mismatch samples of the offset bench at slow_cold, outside CI |
+| `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
 
 On a fresh machine both `make sim` and `make test` install the Python packages that they use (numpy, scipy and pytest, through pip), and need only the tools above besides. `.ci/run` checks for those tools and then calls `make test`.
