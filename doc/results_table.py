@@ -1,0 +1,101 @@
+# ============================================================================
+# results_table.py   table of results from a sign-off run
+# ============================================================================
+"""Prints a Markdown table of every row at every corner from spec/values.csv.
+
+    python3 doc/results_table.py build/signoff/goslope/spec/values.csv \
+        signoff/goslope.toml --run COMMIT --netlist "schematic, extracted core"
+
+The README's and the datasheet's tables of results are pasted from its output.
+"""
+
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+
+def load_config(path, seen=None):
+    """Corners and rows of a configuration and the files it includes."""
+    seen = seen if seen is not None else set()
+    if path in seen:
+        return [], []
+    seen.add(path)
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners, rows = [], []
+    includes = config.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_rows = load_config(name, seen)
+        corners += more_corners
+        rows += more_rows
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    rows += config.get("spec", [])
+    return corners, rows
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}"
+    if "max" in row:
+        return f"{row['max']} {unit} or less"
+    if "min" in row:
+        return f"{row['min']} {unit} or more"
+    return "printed only"
+
+
+def figure(value):
+    number = float(value)
+    return f"{number:.4g}" if abs(number) < 1e4 else f"{number:.0f}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("values")
+    parser.add_argument("config")
+    parser.add_argument("--run", required=True, help="commit of the run")
+    parser.add_argument("--netlist", required=True,
+                        help="what was simulated, for the last column")
+    args = parser.parse_args()
+
+    for path in (args.values, args.config):
+        if not os.path.isfile(path):
+            sys.exit(f"results_table: {path} not found")
+
+    corners, rows = load_config(args.config)
+    with open(args.values, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        sys.exit(f"results_table: {args.values} holds no figures")
+
+    # each figure goes under the corner its place begins with
+    cells = {}
+    for record in records:
+        where = record["where"]
+        corner = next((name for name in corners if where == name or
+                       where.startswith(name + ",") or where.startswith(name + " ")), None)
+        if corner is None:
+            sys.exit(f"results_table: no corner for '{where}' of row {record['row']}")
+        note = where[len(corner):].strip(" ,")
+        text = figure(record["value"]) + (f" ({note})" if note else "")
+        cells.setdefault(record["row"], {}).setdefault(corner, []).append(text)
+
+    print("| Row | Limit | " + " | ".join(corners) + " | Run |")
+    print("|---|---|" + "---|" * len(corners) + "---|")
+    for row in rows:
+        name = row["name"]
+        found = cells.get(name)
+        values = [", ".join(found.get(corner, ["n/a"])) if found else "not run"
+                  for corner in corners]
+        source = f"{args.run}, {args.netlist}" if found else "none"
+        print(f"| {name} | {limit_text(row)} | " + " | ".join(values) + f" | {source} |")
+
+    unknown = sorted(set(cells) - {row["name"] for row in rows})
+    if unknown:
+        sys.exit(f"results_table: figures of rows not in {args.config}: {', '.join(unknown)}")
+
+
+if __name__ == "__main__":
+    main()

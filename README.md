@@ -53,7 +53,7 @@ The leaf cells run at the operating points below (tt, from the block benches and
 
 | Block | Circuit | Current |
 |---|---|---|
-| csa | NMOS input 43 mS at 2.07 mA, folded PMOS cascode, Rf 9 kOhm, Cf 0.5 pF, RC-filtered mirror gates | about 2.2 mA (fold source 2.19 mA) |
+| csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9 kOhm, Cf 0.5 pF, RC-filtered mirror gates | about 2.4 mA (fold source 2.32 mA) |
 | shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
 | disc | NMOS pair of 48 um2 devices, resistor loads, steered-current hysteresis of 2.7 mV, two gain stages | 0.16 mA |
 | wilkinson | R_W 23.9 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 | 0.054 mA |
