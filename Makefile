@@ -76,11 +76,12 @@ test: netlist rtl layout pytest signoff
 CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high
 CROSSING_BENCHES := pulse startup linearity selftest csa_op csa_loop shaper_loop holder_loop gm_loop
 
-crossings: deps netlist rtl layout
+# one job a bench, each bench over the four corners (make -j4 crossings)
+crossings: $(CROSSING_BENCHES:%=crossing-%)
+
+crossing-%: deps netlist rtl layout
 	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner | head -1; \
-	    done; \
+	    signoff sim benches/crossings.toml $* --corner $$corner | head -1; \
 	done
 
 offset-cold: deps netlist rtl layout

@@ -55,7 +55,11 @@ ccw      cw 0 25f
 .control
 set num_threads=1
 save v(cw) v(sh) v(integ) v(x)
-tran 0.1n 6.2u 0 0.5n
+
+* The maximum step resolves the 0.5 ns control edges. At 0.5 ns the charge
+* that the switches put on CW at the window's edges changed from hit to hit
+* by a few mV, which read as integral error.
+tran 0.1n 6.2u 0 0.1n
 write core_linearity.raw v(cw) v(sh) v(integ) v(x)
 
 * A measure that finds nothing leaves its vector as it was, so each one

@@ -8,7 +8,7 @@ Crossings
 1 Runs
 ------
 
-The crossings that the ranges allow were run outside CI with ``make crossings``, which runs the channel benches of benches/crossings.toml at four corners. Every figure below comes from one such run on the circuits of commit 3f32bd1, on the schematic. The loop margins were taken again with the wrapped phase of the loop benches, which changed only the shaper loop at hot_passives_high (the first run printed 433.7 degrees there from an unwrapping offset of 360 degrees).
+The crossings that the ranges allow were run outside CI with ``make -j4 crossings``, which runs each bench of benches/crossings.toml at the four corners below, on the schematic blocks with the drawn Wilkinson core extracted. Every figure below comes from one such run, on the circuits of commit 0d0d55e with the redrawn Wilkinson core and layout that were committed with this record. The run took 2 min 17 s on 8 cores.
 
 The corners are given in the table below.
 
@@ -24,24 +24,26 @@ hot_passives_high  ff      1.98    105    res and cap high
 2 Results
 ---------
 
-The table below gives the figures that the locked rows judge, with the limit of each row.
+The table below gives the figures that the locked rows and the project's csa_op row judge, with the limit of each row.
 
 ================================ ========== ================= ============== ================ =================
 Figure                           Limit      cold_passives_low hot_low_supply tt_passives_high hot_passives_high
 ================================ ========== ================= ============== ================ =================
-peaking_ns                       18         12.46             16.56          17.52            18.81 (missed)
-width_ns at 100 fC               100 to 300 225.9             223.0          237.4            236.0
-linearity inl_pct                2          1.56              0.22           0.24             0.27
-linearity gain_ns_per_fc         (tt only)  1.715             1.436          1.468            1.327
-startup width_change_pct         5          0.52              1.25           1.27             0.96
-selftest count_diff              2          0                 0              0                1
-csa_loop pm_deg                  45         97.8              102.0          106.3            106.2
-shaper_loop pm_deg               45         89.1              77.3           71.5             73.7
-holder_loop pm_deg               45         88.6              88.0           88.3             88.1
-gm_loop pm_deg                   45         66.0              69.0           75.2             74.3
+peaking_ns                       18         11.92             16.20          17.07            18.26 (missed)
+width_ns at 100 fC               100 to 300 233.5             233.7          248.0            249.8
+linearity inl_pct                2          1.04              0.34           0.30             0.19
+linearity gain_ns_per_fc         (tt only)  1.833             1.495          1.512            1.392
+linearity amp_low_v              0.25       0.383             0.461          0.474            0.484
+startup width_change_pct         5          1.18              1.54           1.71             1.01
+selftest count_diff              2          0                 0              0                0
+csa_op margin_mv                 50         65.7              117.6          145.9            71.5
+csa_loop pm_deg                  45         101.6             104.8          106.9            106.2
+shaper_loop pm_deg               45         68.9              71.1           65.2             68.0
+holder_loop pm_deg               45         88.2              87.9           88.3             88.1
+gm_loop pm_deg                   45         66.5              70.0           76.4             75.4
 ================================ ========== ================= ============== ================ =================
 
-The peaking time misses at hot_passives_high, the hot crossing that the design review flags for the peaking time. There the RC products of the two shaper poles and of Rf Cf are about 27% above typical and the csa is at its slowest, and the peak comes 18.81 ns after the start of the pulse. This case is listed in signoff/pending and is not mended yet. The width line comes closest to its limit at cold_passives_low (1.56%).
+The peaking time misses at hot_passives_high by 0.26 ns, the hot crossing that the design review flags for the peaking time. There the RC products of the shaper's two poles and of Rf Cf are about 27% above typical and the csa is at its slowest. Shorter Rf costs ENC at 105 C, and a trial with both shaper poles about 6% shorter moved the peaking by only 0.05 ns (design failures 12), so the case stays listed in signoff/pending. An earlier run on the circuits of commit fd76ba5 gave a linearity of 2.13% at cold_passives_low. With the redrawn core and its shorter routes it is 1.04% there, because the charge that the old RUNDOWN wiring dumped on C_W and the wiring on PG are gone (design failures 14).
 
 3 Mismatch at slow_cold
 ----------------------

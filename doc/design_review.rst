@@ -25,15 +25,15 @@ The channel plan was reviewed by hand calculation before design work, and again 
 10 slope without R_W load and holder loss               blocking  two-stage amplifier, R_W from a tt run                linearity, pulse
 11 GATE range inside no input window                    risk      GATE 0.1 to 0.4 V on a PMOS window comparator         pulse
 12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS at 105 C                         pulse at the hot crossing, missed
-13 linearity and double rows met on the schematic core  blocking  own configuration for the drawn core                  pending until the core is drawn
+13 linearity and double rows met on the schematic core  blocking  own configuration for the drawn core                  core_linearity, linearity, double
 14 self-test passes a faulty channel or never ends      blocking  clear at start, saturate, time-out with PASS low      logic_bench
 15 V-I loop margin taken at idle only                   risk      gm_loop at idle and at the 200 fC peak level          gm_loop
 16 reset switch across C2 off at slow_cold              blocking  no switch across C2, reset transconductor             startup
-17 CSA fold node without headroom                       blocking  stack budgeted at slow_cold, cascode from a replica   csa block bench at tt, pulse
+17 CSA fold node without headroom                       blocking  stack budgeted at slow_cold, cascode from a replica   csa_op at corners and crossings
 18 shaper amplifier driven to VSS at 200 fC             risk      2.2 mV/fC at OUT_SH, loop gain 100 down to 0.25 V     linearity, shaper_loop
 19 holder bias step dumps charge at reset release       blocking  holder bias fixed, reset transconductor cut off       startup
 20 PMOS-input CSA as an alternative                     blocking  NMOS input kept                                       noise, pulse
-R1 linearity and double pass without the extracted core held      as row 13                                             pending
+R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity
 R2 self-test wraps a long count or waits for ever       held      as row 14                                             logic_bench
 R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop
 R4 reset switch across C2 barely conducts at slow_cold  held      as row 16                                             startup at slow_cold
@@ -47,12 +47,14 @@ Six choices of the landed cells differ from the plan, each on the strength of a 
 == ==================================================== ===================================================== ===============================
 #  Plan                                                 Landed, and why                                       Run
 == ==================================================== ===================================================== ===============================
-D1 disc with a cross-coupled load for hysteresis        resistor loads with a 1.5 uA current steered by the   disc block bench at tt
-                                                        output; the cross-coupled first cut took 34.6 ns at
-                                                        10 mV overdrive with 0.6 mV of hysteresis
+D1 disc with a cross-coupled load for hysteresis        resistor loads, 750 ohm source degeneration and a 0.8 offset at the three corners
+                                                        uA current steered by the output; the cross-coupled
+                                                        first cut took 34.6 ns at 10 mV overdrive with 0.6 mV
+                                                        of hysteresis, and without degeneration the
+                                                        hysteresis doubled from slow_cold to fast_hot
 D2 disc offset 1.0 mV sigma with 22 um2 a device        48 um2 input devices, because the kit's nfet mismatch 60 mismatch samples at tt
                                                         came out near 5.8 mV um, not 3.36
-D3 csa cascode gate 0 to 0.1 V above VSS from a replica a replica diode fed through a resistor from VDD (0.51 csa block bench at tt
+D3 csa cascode gate 0 to 0.1 V above VSS from a replica a replica diode fed through a resistor from VDD (0.45 csa_op at the three corners
                                                         V at tt), so the fold node tracks VDD and the
                                                         resistor corner; a gate near VSS lets the fold node
                                                         follow the pfet threshold down to about 0.65 V at
@@ -61,10 +63,10 @@ D4 holder running at a few nA                           holder at 0.1 uA and mor
                                                         divider into the summing node, because its nA nodes
                                                         were still settling 5 us after the reset and OUT_SH
                                                         drifted 70 mV
-D5 csa input device with L of 0.5 um or more            L 0.15 um at 96 fingers and 2.07 mA, whose flicker    noise at tt, 27 and 105 C
+D5 csa input device with L of 0.5 um or more            L 0.15 um at 96 fingers and 2.09 mA, whose flicker    noise at tt, 27 and 105 C
                                                         share at OUT_SH stayed near 224 uV while its thermal
                                                         share fell from 423 to 317 uV
-D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 4.9 for 2.09 mV/fC, because R_W and the disc  pulse at tt
-                                                        load OUT_SH more than planned; the amplifier output
-                                                        still stays above 0.44 V at 200 fC
+D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 5.1 for 2.2 mV/fC, because R_W and the disc   pulse, and linearity at the
+                                                        load OUT_SH more than planned; the linearity bench    three corners (amp_low_v)
+                                                        prints the amplifier's lowest output at 200 fC
 == ==================================================== ===================================================== ===============================

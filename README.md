@@ -77,9 +77,11 @@ The Makefile has the targets below.
 | `make netlist` | netlists every leaf schematic into build/xschem/ |
 | `make rtl` | compiles the self-test logic for d_cosim into build/rtl/ |
 | `make sim` | runs the pulse bench at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the netlists, the logic, pytest, then `signoff run signoff/goslope.toml` |
+| `make test` | runs what CI runs: the netlists, the logic, the layout, pytest, then `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml |
 | `make deps` | installs the Python packages of the measurements |
-| `make crossings` | runs the channel benches at the crossings of the ranges, outside CI |
+| `make layout` | draws the Wilkinson core in Magic into build/layout/ |
+| `make layout-plot` | writes doc/wilkinson_layout.png from the drawn core |
+| `make -j4 crossings` | runs the channel benches at the crossings of the ranges, outside CI |
 | `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
 
 On a fresh machine both `make sim` and `make test` install the Python packages that they use (numpy, scipy and pytest, through pip), and need only the tools above besides. `.ci/run` checks for those tools and then calls `make test`.
