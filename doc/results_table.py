@@ -40,7 +40,7 @@ def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']} to {row['max']} {unit}"
     if "max" in row:
-        return f"{row['max']} {unit} or less"
+        return f"{row['max']} {unit}" if row["max"] == 0 else f"{row['max']} {unit} or less"
     if "min" in row:
         return f"{row['min']} {unit} or more"
     return "printed only"
@@ -58,7 +58,10 @@ def main():
     parser.add_argument("--run", required=True, help="commit of the run")
     parser.add_argument("--netlist", required=True,
                         help="what was simulated, for the last column")
+    parser.add_argument("--source", action="append", default=[], metavar="ROW=TEXT",
+                        help="what was run for one row, in place of --netlist")
     args = parser.parse_args()
+    sources = dict(item.split("=", 1) for item in args.source)
 
     for path in (args.values, args.config):
         if not os.path.isfile(path):
@@ -89,7 +92,7 @@ def main():
         found = cells.get(name)
         values = [", ".join(found.get(corner, ["n/a"])) if found else "not run"
                   for corner in corners]
-        source = f"{args.run}, {args.netlist}" if found else "none"
+        source = f"{args.run}, {sources.get(name, args.netlist)}" if found else "none"
         print(f"| {name} | {limit_text(row)} | " + " | ".join(values) + f" | {source} |")
 
     unknown = sorted(set(cells) - {row["name"] for row in rows})

@@ -20,49 +20,55 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 ## 2 Status
 
-The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is a first cut drawn as a schematic, and no layout is drawn yet.
+The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other seven blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives each row of the specification. Every figure comes from one run of `signoff run signoff/goslope.toml` on commit 3f32bd1, simulated on the schematic with junction areas and estimated wire loads. Worst is the worst value over the corners where the row applies, and the range gives the other corners.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit d650005), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner, and a row not run has no bench yet.
 
-| Row | Limit | Worst | Range over corners | Result |
-|---|---|---|---|---|
-| Peaking time, 100 fC | 18 ns or less | 16.86 ns (slow_cold) | 13.61 to 16.86 ns | met |
-| ENC at 20 pF, tt | 2500 e or less | 2426 e (105 C) | 2150 e at 27 C | met |
-| Threshold offset sigma, 30 samples at tt | 1.5 fC or less | 0.70 fC | | met |
-| Width line deviation, 20 to 200 fC | 2% or less | 0.85% (slow_cold) | 0.34 to 0.85% | met, schematic core |
-| Double pulse, 200 fC at 500 ns | 5% or less | 1.53% (slow_cold) | 1.13 to 1.53% | met, schematic core |
-| Self-test count against bench injection | 2 counts or less | 1 count (slow_cold) | 0 to 1 | met |
-| Power at tt | 6 mW or less | 5.42 mW | | met |
-| Conversion gain at tt | 1.35 to 1.65 ns/fC | 1.521 ns/fC | | met |
-| Width at 100 fC, OUT firing once | 100 to 300 ns | 234.4 ns | 234.0 to 234.4 ns | met |
-| csa loop phase margin | 45 deg or more | 97.9 deg (fast_hot) | 97.9 to 104.9 deg | met |
-| Shaper loop phase margin | 45 deg or more | 71.8 deg (tt) | 71.8 to 84.6 deg | met |
-| Holder loop phase margin | 45 deg or more | 87.7 deg (fast_hot) | 87.7 to 88.9 deg | met |
-| V-I loop phase margin, idle and 200 fC peak | 45 deg or more | 62.1 deg (fast_hot) | 62.1 to 78.5 deg | met |
-| Start-up, first width against the next | 5% or less | 1.05% (tt) | 0.47 to 1.05% | met |
-| Self-test logic bench | 0 failures | 0 | | met, with a HIT stand-in |
-| Self-test logic reset | 0 unknown outputs | 0 | | met |
-| Model agreement at 100 fC | 3% or less | | | open, no model yet |
-| Setup and hold slack, routing violations | 0 ns or more, 0 | | | open, no flow yet |
-| ENC, stretch | 1500 e or less | 2426 e | | printed only |
-| Time walk 20 to 200 fC, stretch | 6 ns or less | 5.60 ns (slow_cold) | 4.62 to 5.60 ns | printed only |
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| peaking_time | 18 ns or less | 14.55 | 16.34 | 13.26 | d650005, schematic blocks, extracted core |
+| enc | 2500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | d650005, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.5882 (sigma of 30 samples) | n/a | n/a | d650005, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.6023 | 0.2663 | 1.186 | d650005, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.163 | 1.225 | 1.095 | d650005, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 1 | 0 | d650005, schematic blocks, extracted core |
+| power | 6 mW or less | 5.649 | n/a | n/a | d650005, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.56 | n/a | n/a | d650005, schematic blocks, extracted core |
+| function | 100 to 300 ns | 244.6 | 243.4 | 247.5 | d650005, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 105.5 | 106.5 | 101.4 | d650005, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 66.86 | 64.01 | 73.46 | d650005, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.08 | 88.52 | 87.6 | d650005, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | d650005, schematic blocks, extracted core |
+| startup | 5 % or less | 1.073 | 2.351 | 0.07106 | d650005, schematic blocks, extracted core |
+| model_agreement | 3 % or less | not run | not run | not run | none |
+| logic_bench | 0 failures | 0 | n/a | n/a | d650005, Icarus, HIT stand-in |
+| logic_reset | 0 outputs | 0 | n/a | n/a | d650005, Icarus |
+| setup_slack | 0 ns or more | not run | not run | not run | none |
+| hold_slack | 0 ns or more | not run | not run | not run | none |
+| route_violations | 0 violations | not run | not run | not run | none |
+| enc_stretch | 1500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | d650005, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.317 | 6.723 | 4.614 | d650005, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.037 | 2.689 | 3.408 | d650005, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 114 | 69.85 | 101.6 | d650005, schematic blocks, extracted core |
 
-The verdict of that run was SIGNOFF OPEN, and every open item stands in signoff/pending with its reason. The linearity and double-pulse rows pass on the schematic core, while the specification sets them with the Wilkinson core drawn and extracted, so they stay open there under a key of their own until the core is drawn. The logic bench drives HIT from a fixed-width stand-in in place of the real-number model, which is not written yet.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). Its verdict was SIGNOFF PASS.
+
+The verdict of the channel's run was SIGNOFF OPEN, and every open item stands in signoff/pending with its reason: the model agreement and the three flow rows have no bench yet, and the logic bench drives HIT from a fixed-width stand-in in place of the real-number model. The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.72 ns). The whole CI run took 1 min 50 s on 8 cores.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
 | Block | Circuit | Current |
 |---|---|---|
 | csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9 kOhm, Cf 0.5 pF, RC-filtered mirror gates | about 2.4 mA (fold source 2.32 mA) |
-| shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
-| disc | NMOS pair of 48 um2 devices, resistor loads, steered-current hysteresis of 2.7 mV, two gain stages | 0.16 mA |
-| wilkinson | R_W 23.9 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 | 0.054 mA |
+| shaper | C1/C2 = 5.1 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
+| disc | NMOS pair of 48 um2 devices with 750 ohm source degeneration, resistor loads, steered-current hysteresis of 3.0 mV, two gain stages | 0.16 mA |
+| wilkinson | R_W 23.3 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 in common centroid, drawn and extracted | 0.054 mA |
 | rundown_cmp | PMOS pair on C_W against VRD, 7 ns at 1 mV/ns | 0.038 mA |
 | wilk_ctrl | 40 ns window ramp at GATE 0.2 V, hit and arm latches | 0.029 mA |
 | bias | pfet mirror copies of IREF, VCL 0.40 V and VRD 0.38 V, power-on reset at 4 us | 0.079 mA |
 | inject | 100 fF MIM with a CMOS driver between INJ_HI and INJ_LO | none idle |
 
-The channel benches were also run outside CI at four crossings of the ranges (`make crossings`, recorded in doc/crossings.rst). Every figure holds there but the peaking time at ff, 1.98 V, 105 C with res and cap high, which is 18.81 ns against 18 ns and stays open in signoff/pending.
+The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there but the peaking time at ff, 1.98 V, 105 C with res and cap high, which is 18.26 ns against 18 ns and stays open in signoff/pending. A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma, recorded there too.
 
 The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review of the plan with its covering runs is in doc/design_review.rst.
 
