@@ -12,7 +12,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl layout layout-plot sim test pytest signoff crossings offset-cold clean
+.PHONY: all deps netlist rtl layout layout-plot plots model-records flow sim test pytest signoff crossings offset-cold clean
 
 all: netlist rtl
 
@@ -46,6 +46,20 @@ PYTHON_EXE ?= python3
 
 layout-plot: build/layout/wilkinson.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< doc/wilkinson_layout.png
+
+# self-test logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
+
+# datasheet curves from fresh runs at tt, committed
+RUN_ID ?= $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+plots: deps netlist rtl layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) linearity --corner tt
+	signoff sim $(CONFIG) noise --corner tt --at temp=-40,0,27,70,105
+	PYTHONPATH=. $(PYTHON) doc/plots.py --linearity build/signoff/goslope.sim.linearity/spec/linearity/tt \
+	    --noise build/signoff/goslope.sim.noise/spec/values.csv --out doc --run $(RUN_ID)
 
 # Python packages of the measurements and their tests
 deps: build/.deps
@@ -89,3 +103,15 @@ offset-cold: deps netlist rtl layout
 
 clean:
 	rm -rf build
+
+# model runs too long for CI, recorded in doc/model_records.rst; the model
+# takes this run's own block fits at tt
+MODEL_RUN := build/signoff/goslope.sim.model/spec/model/tt
+
+model-records: deps netlist rtl layout
+	signoff sim $(CONFIG) model --corner tt
+	@test -s $(MODEL_RUN)/model_params.svh || { echo "the model bench wrote no fits"; exit 1; }
+	@mkdir -p build/model
+	iverilog -g2012 -I $(MODEL_RUN) -o build/model/records.vvp model/records_tb.sv model/goslope.sv
+	vvp -n build/model/records.vvp | tee build/model/records.log
+	@grep -q "^rate: *1000 kHz" build/model/records.log || { echo "the model records did not finish"; exit 1; }

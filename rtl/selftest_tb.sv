@@ -11,9 +11,9 @@ module selftest_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       test_en = 1'b0;
-    logic       hit = 1'b0;
-    logic [7:0] win_lo = 8'd28;
-    logic [7:0] win_hi = 8'd34;
+    logic       hit;
+    logic [7:0] win_lo = 8'd0;
+    logic [7:0] win_hi = 8'd0;
     logic       strobe;
     logic [7:0] count;
     logic       done;
@@ -22,21 +22,43 @@ module selftest_tb;
     int failures = 0;
     int checks = 0;
 
-    // channel stand-in: HIT high for a set number of clock periods after STROBE
-    int  hit_cycles = 30;
-    bit  channel_dead = 1'b0;
-    real hit_delay = 20.0;
+    // ------------------------------------------------------------------------
+    // channels
+    // ------------------------------------------------------------------------
+    // Three copies of the model: a healthy channel, one whose rundown mirror
+    // runs at a tenth of its current, and one whose shaper passes nothing.
+    // The selected one returns HIT.
+
+    typedef enum int {HEALTHY, WEAK_MIRROR, DEAD} channel_t;
+
+    channel_t channel = HEALTHY;
+    real      i_in = 0.0;
+    logic     out_healthy, out_weak, out_dead;
+    real      sh_healthy, sh_weak, sh_dead;
+    real      cw_healthy, cw_weak, cw_dead;
+
+    goslope_model #(.STEP_NS(0.05)) healthy (
+        .i_in(i_in), .test_en(test_en), .strobe(strobe),
+        .out(out_healthy), .out_sh(sh_healthy), .v_cw(cw_healthy));
+
+    goslope_model #(.STEP_NS(0.05), .RUNDOWN_V_PER_NS(0.0000909)) weak_mirror (
+        .i_in(0.0), .test_en(test_en), .strobe(strobe),
+        .out(out_weak), .out_sh(sh_weak), .v_cw(cw_weak));
+
+    goslope_model #(.STEP_NS(0.05), .G_SHAPER(0.0)) dead (
+        .i_in(0.0), .test_en(test_en), .strobe(strobe),
+        .out(out_dead), .out_sh(sh_dead), .v_cw(cw_dead));
+
+    always_comb
+        case (channel)
+            WEAK_MIRROR: hit = out_weak;
+            DEAD:        hit = out_dead;
+            default:     hit = out_healthy;
+        endcase
 
     selftest dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
-
-    always @(posedge strobe) begin
-        if (!channel_dead) begin
-            #(hit_delay) hit = 1'b1;
-            #(hit_cycles * PERIOD) hit = 1'b0;
-        end
-    end
 
     // ------------------------------------------------------------------------
     // checks
@@ -64,35 +86,40 @@ module selftest_tb;
         end
     endtask
 
-    task automatic run_test(input int cycles, input bit dead, output bit finished);
-        hit_cycles   = cycles;
-        channel_dead = dead;
+    task automatic run_test(input channel_t which, output bit finished);
+        channel = which;
         test_en = 1'b1;
         wait_done(700, finished);
     endtask
 
+    // the holder settles from the reverse injection before the next test
     task automatic end_test;
         test_en = 1'b0;
-        repeat (40) @(posedge clk);
+        repeat (2000) @(posedge clk);
     endtask
 
     // ------------------------------------------------------------------------
     // cases
     // ------------------------------------------------------------------------
 
-    bit finished;
-    realtime done_at;
-    realtime strobe_fall;
+    bit         finished;
+    realtime    done_at;
+    realtime    strobe_fall;
+    logic [7:0] healthy_count;
 
     initial begin
         repeat (4) @(posedge clk);
         #1 rst_n = 1'b1;
         repeat (4) @(posedge clk);
 
-        // healthy channel
-        run_test(30, 1'b0, finished);
+        // healthy channel, with a window wide enough for any sane width
+        win_lo = 8'd20;
+        win_hi = 8'd80;
+        run_test(HEALTHY, finished);
+        healthy_count = count;
+        $display("healthy count %0d", healthy_count);
         check("healthy: done", finished);
-        check("healthy: count 30", count == 8'd30);
+        check("healthy: count inside 20 to 80", count >= 8'd20 && count <= 8'd80);
         check("healthy: pass", pass === 1'b1);
         done_at = $realtime;
         @(negedge strobe);
@@ -100,54 +127,62 @@ module selftest_tb;
         check("healthy: strobe falls 16 cycles after done",
               (strobe_fall - done_at) >= 15 * PERIOD && (strobe_fall - done_at) <= 17 * PERIOD);
         repeat (20) @(posedge clk);
-        check("healthy: results hold", done === 1'b1 && pass === 1'b1 && count == 8'd30);
+        check("healthy: reverse step gives no hit", hit === 1'b0);
+        check("healthy: results hold", done === 1'b1 && pass === 1'b1 && count == healthy_count);
         end_test();
         check("test off: cleared", done === 1'b0 && pass === 1'b0 && count == 8'd0);
 
-        // window edges
-        run_test(28, 1'b0, finished);
-        check("count at win_lo passes", finished && count == 8'd28 && pass === 1'b1);
+        // window edges around the healthy count
+        win_lo = healthy_count;
+        win_hi = healthy_count + 8'd4;
+        run_test(HEALTHY, finished);
+        check("count at win_lo passes", finished && count == healthy_count && pass === 1'b1);
         end_test();
-        run_test(34, 1'b0, finished);
-        check("count at win_hi passes", finished && count == 8'd34 && pass === 1'b1);
+        win_lo = healthy_count - 8'd4;
+        win_hi = healthy_count;
+        run_test(HEALTHY, finished);
+        check("count at win_hi passes", finished && count == healthy_count && pass === 1'b1);
         end_test();
-        run_test(35, 1'b0, finished);
-        check("count at win_hi + 1 fails", finished && count == 8'd35 && pass === 1'b0);
+        win_hi = healthy_count - 8'd1;
+        run_test(HEALTHY, finished);
+        check("count at win_hi + 1 fails", finished && count == healthy_count && pass === 1'b0);
         end_test();
-        run_test(27, 1'b0, finished);
-        check("count at win_lo - 1 fails", finished && count == 8'd27 && pass === 1'b0);
+        win_lo = healthy_count + 8'd1;
+        win_hi = healthy_count + 8'd4;
+        run_test(HEALTHY, finished);
+        check("count at win_lo - 1 fails", finished && count == healthy_count && pass === 1'b0);
         end_test();
 
-        // weak rundown mirror: 286 cycles would wrap to 30 in eight bits
-        run_test(286, 1'b0, finished);
-        check("weak mirror: done", finished);
-        check("weak mirror: count saturates", count == 8'd255);
-        check("weak mirror: no pass", pass === 1'b0);
-        end_test();
-
-        // a saturated count never passes, even with the window wide open
+        // weak rundown mirror: the width runs past 255 cycles
         win_lo = 8'd0;
         win_hi = 8'd255;
-        run_test(300, 1'b0, finished);
-        check("saturated count fails an open window", finished && count == 8'd255 && pass === 1'b0);
+        run_test(WEAK_MIRROR, finished);
+        check("weak mirror: done", finished);
+        check("weak mirror: count saturates", count == 8'd255);
+        check("weak mirror: no pass, even with the window wide open", pass === 1'b0);
+        wait (out_weak === 1'b0);
         end_test();
-        win_lo = 8'd28;
-        win_hi = 8'd34;
 
-        // dead channel, after a hit outside test mode
-        hit = 1'b1;
-        repeat (30) @(posedge clk);
-        hit = 1'b0;
+        // a hit outside test mode is not counted
+        win_lo = healthy_count - 8'd4;
+        win_hi = healthy_count + 8'd4;
+        channel = HEALTHY;
+        i_in = 100.0e-15 / 1.0e-9;
+        #1.0 i_in = 0.0;
+        wait (hit === 1'b1);
+        wait (hit === 1'b0);
         repeat (10) @(posedge clk);
         check("hit outside test mode not counted", count == 8'd0 && done === 1'b0);
-        run_test(30, 1'b1, finished);
+        repeat (2000) @(posedge clk);
+
+        // dead channel
+        run_test(DEAD, finished);
         check("dead channel: done", finished);
         check("dead channel: count 0 and no pass", count == 8'd0 && pass === 1'b0);
         end_test();
 
         // reset in the middle of a test
-        hit_cycles   = 30;
-        channel_dead = 1'b0;
+        channel = HEALTHY;
         test_en = 1'b1;
         @(posedge hit);
         repeat (10) @(posedge clk);
@@ -156,10 +191,11 @@ module selftest_tb;
         check("reset mid-test: outputs cleared",
               count == 8'd0 && done === 1'b0 && pass === 1'b0 && strobe === 1'b0);
         @(negedge hit);
-        repeat (10) @(posedge clk);
+        repeat (2000) @(posedge clk);
         #1 rst_n = 1'b1;
         wait_done(700, finished);
-        check("reset mid-test: next test completes", finished && count == 8'd30 && pass === 1'b1);
+        check("reset mid-test: next test completes",
+              finished && count == healthy_count && pass === 1'b1);
         end_test();
 
         $display("checks = %0d", checks);
@@ -169,7 +205,7 @@ module selftest_tb;
 
     // a stuck sequence still ends the run
     initial begin
-        #200000;
+        #2000000;
         $display("failures = %0d", failures + 1);
         $display("testbench timed out");
         $fatal(1);

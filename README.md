@@ -74,7 +74,7 @@ The design failures met so far, with their causes and fixes, are in doc/design_f
 
 ## 3 Use
 
-The sign-off command `signoff` is a tool that the project needs, and it must be on the PATH with xschem, ngspice, Icarus Verilog and the sky130A PDK under PDK_ROOT. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
+The sign-off command `signoff` is a tool that the project needs, and it must be on the PATH with xschem, ngspice, Icarus Verilog, Magic, Yosys, OpenROAD and the sky130A PDK under PDK_ROOT, and OpenROAD-flow-scripts under FLOW_HOME. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 
 The Makefile has the targets below.
 
@@ -86,6 +86,9 @@ The Makefile has the targets below.
 | `make test` | runs what CI runs: the netlists, the logic, the layout, pytest, then `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml |
 | `make deps` | installs the Python packages of the measurements |
 | `make layout` | draws the Wilkinson core in Magic into build/layout/ |
+| `make flow` | places and routes the self-test logic into build/flow/ and prints its slack and violations |
+| `make model-records` | runs the real-number model over the long records of doc/model_records.rst, outside CI |
+| `make plots` | writes the datasheet's curves from fresh runs at tt |
 | `make layout-plot` | writes doc/wilkinson_layout.png from the drawn core |
 | `make -j4 crossings` | runs the channel benches at the crossings of the ranges, outside CI |
 | `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
