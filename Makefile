@@ -12,7 +12,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl layout layout-plot plots model-records flow sim test pytest signoff crossings offset-cold clean
+.PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold clean
 
 all: netlist rtl
 
@@ -60,6 +60,21 @@ plots: deps netlist rtl layout
 	signoff sim $(CONFIG) noise --corner tt --at temp=-40,0,27,70,105
 	PYTHONPATH=. $(PYTHON) doc/plots.py --linearity build/signoff/goslope.sim.linearity/spec/linearity/tt \
 	    --noise build/signoff/goslope.sim.noise/spec/values.csv --out doc --run $(RUN_ID)
+
+# tables of results for the README and the datasheet, from the last
+# `make signoff` (or CI) run, pasted into both
+VALUES  := build/signoff/goslope/spec/values.csv
+SOURCES := --netlist "schematic blocks, extracted core" \
+           --source "model_agreement=model against the schematic blocks and extracted core" \
+           --source "logic_bench=Icarus, around the model" --source "logic_reset=Icarus" \
+           --source "setup_slack=OpenROAD flow, routed" --source "hold_slack=OpenROAD flow, routed" \
+           --source "route_violations=OpenROAD flow, routed"
+
+tables:
+	@mkdir -p build/doc
+	$(PYTHON) doc/results_table.py $(VALUES) $(CONFIG) --run $(RUN_ID) $(SOURCES) > build/doc/results.md
+	$(PYTHON) doc/results_table.py $(VALUES) $(CONFIG) --run $(RUN_ID) $(SOURCES) --range --rst \
+	    > build/doc/results.rst
 
 # Python packages of the measurements and their tests
 deps: build/.deps

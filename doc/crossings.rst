@@ -46,6 +46,6 @@ gm_loop pm_deg                   45         66.5              70.0           76.
 The peaking time misses at hot_passives_high by 0.26 ns, the hot crossing that the design review flags for the peaking time. There the RC products of the shaper's two poles and of Rf Cf are about 27% above typical and the csa is at its slowest. Shorter Rf costs ENC at 105 C, and a trial with both shaper poles about 6% shorter moved the peaking by only 0.05 ns (design failures 12), so the case stays listed in signoff/pending. An earlier run on the circuits of commit fd76ba5 gave a linearity of 2.13% at cold_passives_low. With the redrawn core and its shorter routes it is 1.04% there, because the charge that the old RUNDOWN wiring dumped on C_W and the wiring on PG are gone (design failures 14).
 
 3 Mismatch at slow_cold
-----------------------
+-----------------------
 
 A 100-sample mismatch run of the offset bench at slow_cold (``make offset-cold``, fixed seeds, on the circuits of commit fd76ba5 with the extracted Wilkinson core) gave a threshold offset sigma of 0.86 fC against the 1.5 fC limit. The gain over the samples was 1.98 to 2.02 mV/fC, the discriminator's own offset had a sigma of 1.01 mV, and the hysteresis stayed between 2.35 and 2.99 mV. An earlier 30-sample run at slow_cold, on the circuits of commit 3f32bd1, gave 0.88 fC.

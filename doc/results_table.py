@@ -7,6 +7,8 @@
         signoff/goslope.toml --run COMMIT --netlist "schematic, extracted core"
 
 The README's and the datasheet's tables of results are pasted from its output.
+With --range it prints the least, typical (tt) and greatest figure of each row
+instead of one column a corner.
 """
 
 import argparse
@@ -46,6 +48,18 @@ def limit_text(row):
     return "printed only"
 
 
+def emit(cells, rst):
+    """One table line, as Markdown or as a row of an rst list-table."""
+    if not rst:
+        print("| " + " | ".join(cells) + " |")
+        return
+    if set("".join(cells)) <= set("-"):
+        return
+    print("   * - " + cells[0])
+    for cell in cells[1:]:
+        print("     - " + (cell or ".."))
+
+
 def figure(value):
     number = float(value)
     return f"{number:.4g}" if abs(number) < 1e4 else f"{number:.0f}"
@@ -58,6 +72,8 @@ def main():
     parser.add_argument("--run", required=True, help="commit of the run")
     parser.add_argument("--netlist", required=True,
                         help="what was simulated, for the last column")
+    parser.add_argument("--range", action="store_true", help="min, typical and max columns")
+    parser.add_argument("--rst", action="store_true", help="an rst list-table for the datasheet")
     parser.add_argument("--source", action="append", default=[], metavar="ROW=TEXT",
                         help="what was run for one row, in place of --netlist")
     args = parser.parse_args()
@@ -74,7 +90,7 @@ def main():
         sys.exit(f"results_table: {args.values} holds no figures")
 
     # each figure goes under the corner its place begins with
-    cells = {}
+    cells, numbers = {}, {}
     for record in records:
         where = record["where"]
         corner = next((name for name in corners if where == name or
@@ -84,16 +100,38 @@ def main():
         note = where[len(corner):].strip(" ,")
         text = figure(record["value"]) + (f" ({note})" if note else "")
         cells.setdefault(record["row"], {}).setdefault(corner, []).append(text)
+        numbers.setdefault(record["row"], []).append((corner, float(record["value"]), note))
 
-    print("| Row | Limit | " + " | ".join(corners) + " | Run |")
-    print("|---|---|" + "---|" * len(corners) + "---|")
+    if args.range:
+        if args.rst:
+            print(".. list-table::\n   :header-rows: 1\n")
+        emit(["Row", "Limit", "Min", "Typ", "Max", "Run"], args.rst)
+        emit(["---"] * 6, args.rst)
+        for row in rows:
+            name = row["name"]
+            found = numbers.get(name)
+            if not found:
+                emit([name, limit_text(row), "", "", "", "not run"], args.rst)
+                continue
+            values = [value for _, value, _ in found]
+            typical = [value for corner, value, note in found
+                       if corner == "tt" and (note in ("", "temp=27", "temp=27.0") or note.startswith("sigma"))]
+            typ = figure(typical[0]) if len(typical) == 1 else "see the corners"
+            emit([name, limit_text(row), figure(min(values)), typ, figure(max(values)),
+                  f"{args.run}, {sources.get(name, args.netlist)}"], args.rst)
+        return
+
+    if args.rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+    emit(["Row", "Limit"] + corners + ["Run"], args.rst)
+    emit(["---"] * (len(corners) + 3), args.rst)
     for row in rows:
         name = row["name"]
         found = cells.get(name)
         values = [", ".join(found.get(corner, ["n/a"])) if found else "not run"
                   for corner in corners]
         source = f"{args.run}, {sources.get(name, args.netlist)}" if found else "none"
-        print(f"| {name} | {limit_text(row)} | " + " | ".join(values) + f" | {source} |")
+        emit([name, limit_text(row)] + values + [source], args.rst)
 
     unknown = sorted(set(cells) - {row["name"] for row in rows})
     if unknown:

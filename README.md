@@ -22,38 +22,38 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other seven blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit d650005), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner, and a row not run has no bench yet.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 803a954), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| peaking_time | 18 ns or less | 14.55 | 16.34 | 13.26 | d650005, schematic blocks, extracted core |
-| enc | 2500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | d650005, schematic blocks, extracted core |
-| threshold_offset | 1.5 fC or less | 0.5882 (sigma of 30 samples) | n/a | n/a | d650005, schematic blocks, extracted core |
-| linearity | 2 % or less | 0.6023 | 0.2663 | 1.186 | d650005, schematic blocks, extracted core |
-| double_pulse | 5 % or less | 1.163 | 1.225 | 1.095 | d650005, schematic blocks, extracted core |
-| self_test | 2 counts or less | 0 | 1 | 0 | d650005, schematic blocks, extracted core |
-| power | 6 mW or less | 5.649 | n/a | n/a | d650005, schematic blocks, extracted core |
-| conversion_gain | 1.35 to 1.65 ns/fC | 1.56 | n/a | n/a | d650005, schematic blocks, extracted core |
-| function | 100 to 300 ns | 244.6 | 243.4 | 247.5 | d650005, schematic blocks, extracted core |
-| csa_stability | 45 deg or more | 105.5 | 106.5 | 101.4 | d650005, schematic blocks, extracted core |
-| shaper_stability | 45 deg or more | 66.86 | 64.01 | 73.46 | d650005, schematic blocks, extracted core |
-| holder_stability | 45 deg or more | 88.08 | 88.52 | 87.6 | d650005, schematic blocks, extracted core |
-| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | d650005, schematic blocks, extracted core |
-| startup | 5 % or less | 1.073 | 2.351 | 0.07106 | d650005, schematic blocks, extracted core |
-| model_agreement | 3 % or less | not run | not run | not run | none |
-| logic_bench | 0 failures | 0 | n/a | n/a | d650005, Icarus, HIT stand-in |
-| logic_reset | 0 outputs | 0 | n/a | n/a | d650005, Icarus |
-| setup_slack | 0 ns or more | not run | not run | not run | none |
-| hold_slack | 0 ns or more | not run | not run | not run | none |
-| route_violations | 0 violations | not run | not run | not run | none |
-| enc_stretch | 1500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | d650005, schematic blocks, extracted core |
-| time_walk | 6 ns or less | 5.317 | 6.723 | 4.614 | d650005, schematic blocks, extracted core |
-| disc_hysteresis | 2 to 4 mV | 3.037 | 2.689 | 3.408 | d650005, schematic blocks, extracted core |
-| csa_op | 50 mV or more | 114 | 69.85 | 101.6 | d650005, schematic blocks, extracted core |
+| --- | --- | --- | --- | --- | --- |
+| peaking_time | 18 ns or less | 14.55 | 16.34 | 13.26 | 803a954, schematic blocks, extracted core |
+| enc | 2500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | 803a954, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.5882 (sigma of 30 samples) | n/a | n/a | 803a954, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.6023 | 0.2663 | 1.186 | 803a954, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.163 | 1.225 | 1.095 | 803a954, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 1 | 0 | 803a954, schematic blocks, extracted core |
+| power | 6 mW or less | 5.649 | n/a | n/a | 803a954, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.56 | n/a | n/a | 803a954, schematic blocks, extracted core |
+| function | 100 to 300 ns | 244.6 | 243.4 | 247.5 | 803a954, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 105.5 | 106.5 | 101.4 | 803a954, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 66.86 | 64.01 | 73.46 | 803a954, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.08 | 88.52 | 87.6 | 803a954, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 803a954, schematic blocks, extracted core |
+| startup | 5 % or less | 1.073 | 2.351 | 0.07106 | 803a954, schematic blocks, extracted core |
+| model_agreement | 3 % or less | 1.529 | 0.5689 | 2.1 | 803a954, model against the schematic blocks and extracted core |
+| logic_bench | 0 failures | 0 | n/a | n/a | 803a954, Icarus, around the model |
+| logic_reset | 0 outputs | 0 | n/a | n/a | 803a954, Icarus |
+| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 803a954, OpenROAD flow, routed |
+| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 803a954, OpenROAD flow, routed |
+| route_violations | 0 violations | 0 | n/a | n/a | 803a954, OpenROAD flow, routed |
+| enc_stretch | 1500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | 803a954, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.317 | 6.723 | 4.614 | 803a954, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.037 | 2.689 | 3.408 | 803a954, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 114 | 69.85 | 101.6 | 803a954, schematic blocks, extracted core |
 
-The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). Its verdict was SIGNOFF PASS.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run took 4 min 43 s on 8 cores.
 
-The verdict of the channel's run was SIGNOFF OPEN, and every open item stands in signoff/pending with its reason: the model agreement and the three flow rows have no bench yet, and the logic bench drives HIT from a fixed-width stand-in in place of the real-number model. The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.72 ns). The whole CI run took 1 min 50 s on 8 cores.
+The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.72 ns). The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
@@ -89,6 +89,7 @@ The Makefile has the targets below.
 | `make flow` | places and routes the self-test logic into build/flow/ and prints its slack and violations |
 | `make model-records` | runs the real-number model over the long records of doc/model_records.rst, outside CI |
 | `make plots` | writes the datasheet's curves from fresh runs at tt |
+| `make tables` | writes the tables of results from the last sign-off run into build/doc/ |
 | `make layout-plot` | writes doc/wilkinson_layout.png from the drawn core |
 | `make -j4 crossings` | runs the channel benches at the crossings of the ranges, outside CI |
 | `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
