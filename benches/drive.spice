@@ -25,7 +25,7 @@ rinj_lo  inj_lo_source INJ_LO 50
 cinj_lo  INJ_LO VSS 10p
 .ends drive
 
-* threshold 21.5 mV below the baseline, near 10 fC at the tt gain of 2.19 mV/fC (pulse bench)
+* threshold 21.5 mV below the baseline, near 10 fC at the tt gain of 2.21 mV/fC (pulse bench)
 .subckt threshold THR VSS vbl=1.0 below=21.5m
 vthr     thr_source VSS {vbl-below}
 rthr     thr_source THR 100

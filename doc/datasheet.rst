@@ -42,7 +42,7 @@ The blocks and their operating points at tt are given in the table below.
 Block       Circuit                                                                 Current
 =========== ======================================================================= ==========
 csa         NMOS input of 43 mS, folded PMOS cascode, Rf 9 kOhm, Cf 0.5 pF          2.4 mA
-shaper      C1/C2 = 5.1 at a virtual ground at VBL, two 4.5 ns RC poles, holder     0.46 mA
+shaper      C1/C2 = 5.0 at a virtual ground at VBL, two 4.5 ns RC poles, holder     0.46 mA
 disc        NMOS pair with 750 ohm degeneration, steered-current hysteresis         0.16 mA
 wilkinson   R_W, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1:10      0.054 mA
             rundown mirror in common centroid (drawn and extracted)

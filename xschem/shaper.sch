@@ -29,18 +29,19 @@ N -100 -830 -100 -880 {lab=P1}
 N -100 -880 100 -880 {lab=P1}
 N 100 -880 100 -860 {lab=P1}
 T {P1 1.00 V} -80 -910 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 100 -830 0 0 {name=R1 W=1.41 L=24.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -830 0 0 {name=R1 W=1.41 L=22.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -830 0 0 {name=l1 sig_type=std_logic lab=VSS}
-T {R1 6.0 k, R1 C1 4.5 ns} 130 -860 0 0 0.2 0.2 {}
+T {R1 5.4 k, SUM adds about 1.7 k in series} 130 -880 0 0 0.2 0.2 {}
+T {near 30 MHz, so the input pole is near 5.3 ns} 130 -860 0 0 0.2 0.2 {}
 N 100 -800 100 -700 {lab=SUM}
 N 100 -700 350 -700 {lab=SUM}
 N 350 -700 550 -700 {lab=SUM}
 N 550 -700 650 -700 {lab=SUM}
 C {devices/lab_pin.sym} 650 -700 0 1 {name=l2 sig_type=std_logic lab=SUM}
 T {SUM 1.00 V, virtual ground} 380 -735 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -670 0 0 {name=C2 model=cap_mim_m3_1 W=8.37 L=8.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -670 0 0 {name=C2 model=cap_mim_m3_1 W=8.57 L=8.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -640 0 1 {name=l3 sig_type=std_logic lab=OUTA}
-T {C2 0.147 pF, C1/C2 5.1 for 2.2 mV/fC} 250 -600 0 0 0.2 0.2 {}
+T {C2 0.154 pF, C1/C2 4.9 for 2.2 mV/fC} 250 -600 0 0 0.2 0.2 {}
 C {devices/capa.sym} 550 -670 0 0 {name=CWS m=1 value=3f}
 C {devices/lab_pin.sym} 550 -640 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {wire load} 570 -675 0 0 0.2 0.2 {}
@@ -86,13 +87,14 @@ C {devices/lab_pin.sym} 1060 -650 0 0 {name=l13 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1100 -620 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 -650 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {tail 14 x IB} 1000 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -720 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-T {Miller 0.25 pF,} 1360 -760 0 0 0.2 0.2 {}
-T {66 deg at 0.22 GHz} 1360 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -720 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {Miller 0.17 pF,} 1360 -760 0 0 0.2 0.2 {}
+T {57 deg at 0.29 GHz} 1360 -740 0 0 0.2 0.2 {}
 N 1340 -690 1340 -660 {lab=CZ}
-C {sky130_fd_pr/res_high_po.sym} 1340 -630 0 0 {name=RZ W=5.73 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 -630 0 0 {name=RZ W=5.73 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 -630 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {nulling 0.5 k} 1360 -640 0 0 0.2 0.2 {}
+T {nulling 1.3 k,} 1360 -640 0 0 0.2 0.2 {}
+T {5 deg over 0.5 k} 1360 -620 0 0 0.2 0.2 {}
 T {0.31 mA, 3 x M4 at 4.4 x its current} 1400 -955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -900 0 0 {name=M6 L=0.5 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -930 0 1 {name=l17 sig_type=std_logic lab=VDD}
