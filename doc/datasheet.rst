@@ -109,7 +109,7 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap hig
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, `signoff run signoff/goslope.toml` on a clean clone of commit 803a954, whose verdict was SIGNOFF PASS. The channel rows simulate seven blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The last three rows are the project's own, and enc_stretch and time_walk are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit fdf27e4, whose verdict was SIGNOFF PASS. The channel rows simulate seven blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The last three rows are the project's own, and enc_stretch and time_walk are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
@@ -122,150 +122,150 @@ Every figure below comes from one CI run, `signoff run signoff/goslope.toml` on 
      - Run
    * - peaking_time
      - 18 ns or less
-     - 13.26
-     - 14.55
-     - 16.34
-     - 803a954, schematic blocks, extracted core
+     - 12.85
+     - 14.15
+     - 15.62
+     - fdf27e4, schematic blocks, extracted core
    * - enc
      - 2500 e or less
-     - 2165
-     - 2165
-     - 2427
-     - 803a954, schematic blocks, extracted core
+     - 2157
+     - 2157
+     - 2420
+     - fdf27e4, schematic blocks, extracted core
    * - threshold_offset
      - 1.5 fC or less
-     - 0.5882
-     - 0.5882
-     - 0.5882
-     - 803a954, schematic blocks, extracted core
+     - 0.5836
+     - 0.5836
+     - 0.5836
+     - fdf27e4, schematic blocks, extracted core
    * - linearity
      - 2 % or less
-     - 0.2663
-     - 0.6023
-     - 1.186
-     - 803a954, schematic blocks, extracted core
+     - 0.4159
+     - 0.6664
+     - 1.272
+     - fdf27e4, schematic blocks, extracted core
    * - double_pulse
      - 5 % or less
-     - 1.095
-     - 1.163
-     - 1.225
-     - 803a954, schematic blocks, extracted core
+     - 1.032
+     - 1.032
+     - 1.15
+     - fdf27e4, schematic blocks, extracted core
    * - self_test
      - 2 counts or less
      - 0
      - 0
      - 1
-     - 803a954, schematic blocks, extracted core
+     - fdf27e4, schematic blocks, extracted core
    * - power
      - 6 mW or less
      - 5.649
      - 5.649
      - 5.649
-     - 803a954, schematic blocks, extracted core
+     - fdf27e4, schematic blocks, extracted core
    * - conversion_gain
      - 1.35 to 1.65 ns/fC
-     - 1.56
-     - 1.56
-     - 1.56
-     - 803a954, schematic blocks, extracted core
+     - 1.498
+     - 1.498
+     - 1.498
+     - fdf27e4, schematic blocks, extracted core
    * - function
      - 100 to 300 ns
-     - 243.4
-     - 244.6
-     - 247.5
-     - 803a954, schematic blocks, extracted core
+     - 236.8
+     - 238.5
+     - 242.1
+     - fdf27e4, schematic blocks, extracted core
    * - csa_stability
      - 45 deg or more
-     - 101.4
-     - 105.5
-     - 106.5
-     - 803a954, schematic blocks, extracted core
+     - 100.5
+     - 106.1
+     - 107.6
+     - fdf27e4, schematic blocks, extracted core
    * - shaper_stability
      - 45 deg or more
-     - 64.01
-     - 66.86
-     - 73.46
-     - 803a954, schematic blocks, extracted core
+     - 53.38
+     - 57.28
+     - 63.88
+     - fdf27e4, schematic blocks, extracted core
    * - holder_stability
      - 45 deg or more
-     - 87.6
-     - 88.08
-     - 88.52
-     - 803a954, schematic blocks, extracted core
+     - 87.72
+     - 88.18
+     - 88.59
+     - fdf27e4, schematic blocks, extracted core
    * - gm_stability
      - 45 deg or more
      - 63.12
      - 70.54
      - 79.09
-     - 803a954, schematic blocks, extracted core
+     - fdf27e4, schematic blocks, extracted core
    * - startup
      - 5 % or less
-     - 0.07106
-     - 1.073
-     - 2.351
-     - 803a954, schematic blocks, extracted core
+     - 0.5063
+     - 1.141
+     - 2.08
+     - fdf27e4, schematic blocks, extracted core
    * - model_agreement
      - 3 % or less
-     - 0.5689
-     - 1.529
-     - 2.1
-     - 803a954, model against the schematic blocks and extracted core
+     - 0.3957
+     - 1.617
+     - 2.245
+     - fdf27e4, model against the schematic blocks and extracted core
    * - logic_bench
      - 0 failures
      - 0
      - 0
      - 0
-     - 803a954, Icarus, around the model
+     - fdf27e4, Icarus, around the model
    * - logic_reset
      - 0 outputs
      - 0
      - 0
      - 0
-     - 803a954, Icarus
+     - fdf27e4, Icarus
    * - setup_slack
      - 0 ns or more
      - 0.5501
      - 0.5501
      - 0.5501
-     - 803a954, OpenROAD flow, routed
+     - fdf27e4, OpenROAD flow, routed
    * - hold_slack
      - 0 ns or more
      - 0.1612
      - 0.1612
      - 0.1612
-     - 803a954, OpenROAD flow, routed
+     - fdf27e4, OpenROAD flow, routed
    * - route_violations
      - 0 violations
      - 0
      - 0
      - 0
-     - 803a954, OpenROAD flow, routed
+     - fdf27e4, OpenROAD flow, routed
    * - enc_stretch
      - 1500 e or less
-     - 2165
-     - 2165
-     - 2427
-     - 803a954, schematic blocks, extracted core
+     - 2157
+     - 2157
+     - 2420
+     - fdf27e4, schematic blocks, extracted core
    * - time_walk
      - 6 ns or less
-     - 4.614
-     - 5.317
-     - 6.723
-     - 803a954, schematic blocks, extracted core
+     - 4.478
+     - 5.2
+     - 6.589
+     - fdf27e4, schematic blocks, extracted core
    * - disc_hysteresis
      - 2 to 4 mV
      - 2.689
      - 3.037
      - 3.408
-     - 803a954, schematic blocks, extracted core
+     - fdf27e4, schematic blocks, extracted core
    * - csa_op
      - 50 mV or more
      - 69.85
-     - 114
-     - 114
-     - 803a954, schematic blocks, extracted core
+     - 113.9
+     - 113.9
+     - fdf27e4, schematic blocks, extracted core
 
-The shaper amplifier's lowest output at 200 fC is 0.426 V at tt, 0.474 V at slow_cold and 0.394 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs. ENC against temperature and the curves below come from ``make plots`` on commit 803a954, at tt.
+The shaper amplifier's lowest output at 200 fC is 0.414 V at tt, 0.463 V at slow_cold and 0.379 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs. ENC against temperature and the curves below come from ``make plots`` on commit fdf27e4, at tt.
 
 .. image:: enc_temperature.png
 
@@ -273,21 +273,21 @@ The shaper amplifier's lowest output at 200 fC is 0.426 V at tt, 0.474 V at slow
 
 .. image:: width_line.png
 
-The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there but the peaking time at ff, 1.98 V, 105 C with res and cap high, which is 18.26 ns. A 100-sample offset run at slow_cold gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us and random hits up to 1 MHz) are in doc/model_records.rst.
+The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.66 ns. A 100-sample offset run at slow_cold gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us and random hits up to 1 MHz) are in doc/model_records.rst.
 
 5 Self-test
 -----------
 
 With TEST_EN high, the logic synchronises TEST_EN, clears COUNT, DONE and PASS, waits 16 cycles and raises STROBE. The injection driver then steps the top plate of C_inj from INJ_HI to INJ_LO, so about 100 fC of electrons reach IN. The logic counts the cycles while HIT is high and raises DONE when HIT falls, with PASS high when the count lies inside the window. STROBE falls 16 cycles after DONE, which injects the opposite charge and gives no hit. A count that reaches 255 saturates and never passes, and a test in which no hit begins within 255 cycles of STROBE ends with PASS low.
 
-The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 803a954.
+The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit fdf27e4.
 
 ========== ============ ===========
 Corner     Bench count  Test count
 ========== ============ ===========
-tt         39           39
-slow_cold  43           42
-fast_hot   36           36
+tt         38           38
+slow_cold  42           41
+fast_hot   35           35
 ========== ============ ===========
 
 The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copies of the real-number model: a healthy channel, one whose rundown mirror runs at a tenth of its current, and one whose shaper passes nothing. Its 19 named checks cover the healthy test and its STROBE timing, counts at WIN_LO, WIN_HI, WIN_HI + 1 and WIN_LO - 1, a weak mirror that saturates the count and never passes, a hit outside test mode, a dead channel that ends the test with PASS low, and RST_N asserted in the middle of a test. All 19 passed in that run. The reset bench checks that no output is X or Z after reset.
@@ -295,7 +295,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 803a954, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit fdf27e4, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 
@@ -317,9 +317,4 @@ The other seven blocks are not drawn, so every figure of section 4 other than th
 7 Open items
 ------------
 
-The items below are still open, and each stands in signoff/pending with its reason.
-
-- The peaking time is 18.26 ns at ff, 1.98 V, 105 C with res and cap high, a crossing outside the three corners of CI, against 18 ns. A shorter Rf costs ENC at 105 C, and shorter shaper poles moved the peaking by 0.05 ns.
-- The plan's mismatch figure for nfet pairs (3.36 mV um) is below what the kit gave (about 5.8 mV um), so the discriminator's input devices are 48 um2 a device.
-
-The two stretch rows are not met: ENC is 2165 e at 27 C against 1500 e, and the time walk is 6.72 ns at slow_cold against 6 ns.
+Every row of the specification is met at every corner where it applies, and every part of it is built. One item stands in signoff/pending: the plan's mismatch figure for nfet pairs (3.36 mV um) is below what the kit gave (about 5.8 mV um), so the discriminator's input devices are 48 um2 a device. The two stretch rows are not met: ENC is 2157 e at 27 C against 1500 e, and the time walk is 6.59 ns at slow_cold against 6 ns (section 4).

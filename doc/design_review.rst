@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml, on a clean clone of commit d650005, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.35%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.19% and 1.23% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 65.7 mV at the crossings. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time misses at the hot crossing (18.26 ns), which covers row 12 and stays open. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in the CI run of commit 803a954.
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml, on a clean clone of commit fdf27e4, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.08%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.27% and 1.15% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 65.4 mV at the crossings. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.66 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
 
 == ==================================================== ========= ===================================================== ===============================
 #  Failing case                                         Severity  Fix                                                   Covered by
@@ -24,7 +24,7 @@ The channel plan was reviewed by hand calculation before design work, and again 
 9  holder too weak for start-up or too strong           blocking  power-on reset, holder 2 to 5 us                      startup, double
 10 slope without R_W load and holder loss               blocking  two-stage amplifier, R_W from a tt run                linearity, pulse
 11 GATE range inside no input window                    risk      GATE 0.1 to 0.4 V on a PMOS window comparator         pulse
-12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS at 105 C                         pulse at the hot crossing, missed
+12 little peaking margin at the hot crossing            minor     CSA gm held at 30 mS, faster shaper amplifier         pulse at the hot crossing
 13 linearity and double rows met on the schematic core  blocking  own configuration for the drawn core                  core_linearity, linearity, double
 14 self-test passes a faulty channel or never ends      blocking  clear at start, saturate, time-out with PASS low      logic_bench
 15 V-I loop margin taken at idle only                   risk      gm_loop at idle and at the 200 fC peak level          gm_loop

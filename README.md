@@ -22,38 +22,38 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other seven blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 803a954), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit fdf27e4), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| peaking_time | 18 ns or less | 14.55 | 16.34 | 13.26 | 803a954, schematic blocks, extracted core |
-| enc | 2500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | 803a954, schematic blocks, extracted core |
-| threshold_offset | 1.5 fC or less | 0.5882 (sigma of 30 samples) | n/a | n/a | 803a954, schematic blocks, extracted core |
-| linearity | 2 % or less | 0.6023 | 0.2663 | 1.186 | 803a954, schematic blocks, extracted core |
-| double_pulse | 5 % or less | 1.163 | 1.225 | 1.095 | 803a954, schematic blocks, extracted core |
-| self_test | 2 counts or less | 0 | 1 | 0 | 803a954, schematic blocks, extracted core |
-| power | 6 mW or less | 5.649 | n/a | n/a | 803a954, schematic blocks, extracted core |
-| conversion_gain | 1.35 to 1.65 ns/fC | 1.56 | n/a | n/a | 803a954, schematic blocks, extracted core |
-| function | 100 to 300 ns | 244.6 | 243.4 | 247.5 | 803a954, schematic blocks, extracted core |
-| csa_stability | 45 deg or more | 105.5 | 106.5 | 101.4 | 803a954, schematic blocks, extracted core |
-| shaper_stability | 45 deg or more | 66.86 | 64.01 | 73.46 | 803a954, schematic blocks, extracted core |
-| holder_stability | 45 deg or more | 88.08 | 88.52 | 87.6 | 803a954, schematic blocks, extracted core |
-| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 803a954, schematic blocks, extracted core |
-| startup | 5 % or less | 1.073 | 2.351 | 0.07106 | 803a954, schematic blocks, extracted core |
-| model_agreement | 3 % or less | 1.529 | 0.5689 | 2.1 | 803a954, model against the schematic blocks and extracted core |
-| logic_bench | 0 failures | 0 | n/a | n/a | 803a954, Icarus, around the model |
-| logic_reset | 0 outputs | 0 | n/a | n/a | 803a954, Icarus |
-| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 803a954, OpenROAD flow, routed |
-| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 803a954, OpenROAD flow, routed |
-| route_violations | 0 violations | 0 | n/a | n/a | 803a954, OpenROAD flow, routed |
-| enc_stretch | 1500 e or less | 2165 (temp=27), 2427 (temp=105) | n/a | n/a | 803a954, schematic blocks, extracted core |
-| time_walk | 6 ns or less | 5.317 | 6.723 | 4.614 | 803a954, schematic blocks, extracted core |
-| disc_hysteresis | 2 to 4 mV | 3.037 | 2.689 | 3.408 | 803a954, schematic blocks, extracted core |
-| csa_op | 50 mV or more | 114 | 69.85 | 101.6 | 803a954, schematic blocks, extracted core |
+| peaking_time | 18 ns or less | 14.15 | 15.62 | 12.85 | fdf27e4, schematic blocks, extracted core |
+| enc | 2500 e or less | 2157 (temp=27), 2420 (temp=105) | n/a | n/a | fdf27e4, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.5836 (sigma of 30 samples) | n/a | n/a | fdf27e4, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.6664 | 0.4159 | 1.272 | fdf27e4, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.032 | 1.15 | 1.038 | fdf27e4, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 1 | 0 | fdf27e4, schematic blocks, extracted core |
+| power | 6 mW or less | 5.649 | n/a | n/a | fdf27e4, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.498 | n/a | n/a | fdf27e4, schematic blocks, extracted core |
+| function | 100 to 300 ns | 238.5 | 236.8 | 242.1 | fdf27e4, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 106.1 | 107.6 | 100.5 | fdf27e4, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 57.28 | 53.38 | 63.88 | fdf27e4, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | fdf27e4, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | fdf27e4, schematic blocks, extracted core |
+| startup | 5 % or less | 1.141 | 2.08 | 0.5063 | fdf27e4, schematic blocks, extracted core |
+| model_agreement | 3 % or less | 1.617 | 0.3957 | 2.245 | fdf27e4, model against the schematic blocks and extracted core |
+| logic_bench | 0 failures | 0 | n/a | n/a | fdf27e4, Icarus, around the model |
+| logic_reset | 0 outputs | 0 | n/a | n/a | fdf27e4, Icarus |
+| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | fdf27e4, OpenROAD flow, routed |
+| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | fdf27e4, OpenROAD flow, routed |
+| route_violations | 0 violations | 0 | n/a | n/a | fdf27e4, OpenROAD flow, routed |
+| enc_stretch | 1500 e or less | 2157 (temp=27), 2420 (temp=105) | n/a | n/a | fdf27e4, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.2 | 6.589 | 4.478 | fdf27e4, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.037 | 2.689 | 3.408 | fdf27e4, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 113.9 | 69.85 | 101.3 | fdf27e4, schematic blocks, extracted core |
 
-The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run took 4 min 43 s on 8 cores.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run took 3 min 50 s on 8 cores.
 
-The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.72 ns). The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
+The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.59 ns). The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
@@ -68,7 +68,7 @@ The leaf cells run at the operating points below (tt, from the block benches and
 | bias | pfet mirror copies of IREF, VCL 0.40 V and VRD 0.38 V, power-on reset at 4 us | 0.079 mA |
 | inject | 100 fF MIM with a CMOS driver between INJ_HI and INJ_LO | none idle |
 
-The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there but the peaking time at ff, 1.98 V, 105 C with res and cap high, which is 18.26 ns against 18 ns and stays open in signoff/pending. A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma, recorded there too.
+The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there, the peaking time at ff, 1.98 V, 105 C with res and cap high included (17.66 ns against 18 ns). A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma, recorded there too.
 
 The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review of the plan with its covering runs is in doc/design_review.rst.
 
