@@ -109,7 +109,7 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap hig
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit fdf27e4, whose verdict was SIGNOFF PASS. The channel rows simulate seven blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The last three rows are the project's own, and enc_stretch and time_walk are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit fdf27e4, whose verdict was SIGNOFF PASS. The channel rows simulate seven blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The last two rows (disc_hysteresis and csa_op) are the project's own, and enc_stretch and time_walk are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
