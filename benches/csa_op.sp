@@ -93,6 +93,7 @@ let margin_mv = 1e6
 let idle_margin_mv = 1e6
 let peak_margin_mv = 1e6
 set least = none
+let compared = 0
 foreach device m1 mf mc mnl mpb mnf mnb mpl mnr mpr mnc
   let margin = margin_$device
   let at_idle = margin[idle]
@@ -105,17 +106,24 @@ foreach device m1 mf mc mnl mpb mnf mnb mpl mnr mpr mnc
     let peak_margin_mv = at_peak
   end
   if at_idle < margin_mv
+    let compared = 1
     let margin_mv = at_idle
     set least = "$device at idle"
   end
   if at_peak < margin_mv
+    let compared = 1
     let margin_mv = at_peak
     set least = "$device at the peak"
   end
 end
-echo "idle_margin_mv = $&idle_margin_mv"
-echo "peak_margin_mv = $&peak_margin_mv"
-echo "margin_mv = $&margin_mv"
-echo "least margin: $least"
+* no device compared (a vector of NaN, say) prints no margin, so the row fails
+if compared = 0
+  echo "error: no csa device gave a saturation margin"
+else
+  echo "idle_margin_mv = $&idle_margin_mv"
+  echo "peak_margin_mv = $&peak_margin_mv"
+  echo "margin_mv = $&margin_mv"
+  echo "least margin: $least"
+end
 .endc
 .end

@@ -42,7 +42,7 @@ The blocks and their operating points at tt are given in the table below.
 Block       Circuit                                                                 Current
 =========== ======================================================================= ==========
 csa         NMOS input of 43 mS, folded PMOS cascode, Rf 9 kOhm, Cf 0.5 pF          2.4 mA
-shaper      C1/C2 = 5.0 at a virtual ground at VBL, two 4.5 ns RC poles, holder     0.46 mA
+shaper      C1/C2 = 4.9 at a virtual ground at VBL, two 4.5 ns RC poles, holder     0.46 mA
 disc        NMOS pair with 750 ohm degeneration, steered-current hysteresis         0.16 mA
 wilkinson   R_W, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1:10      0.054 mA
             rundown mirror in common centroid (drawn and extracted)
@@ -317,4 +317,4 @@ The other seven blocks are not drawn, so every figure of section 4 other than th
 7 Open items
 ------------
 
-Every row of the specification is met at every corner where it applies, and every part of it is built. One item stands in signoff/pending: the plan's mismatch figure for nfet pairs (3.36 mV um) is below what the kit gave (about 5.8 mV um), so the discriminator's input devices are 48 um2 a device. The two stretch rows are not met: ENC is 2157 e at 27 C against 1500 e, and the time walk is 6.59 ns at slow_cold against 6 ns (section 4).
+Every row of the specification is met at every corner where it applies, and every part of it is built. Three items stand in signoff/pending. The two stretch rows, which gate nothing, are not met: ENC is 2157 e at 27 C against 1500 e, and the time walk is 6.59 ns at slow_cold against 6 ns (section 4). The third is a find in the plan: its mismatch figure for nfet pairs (3.36 mV um) is below what the kit gave (about 5.8 mV um), so the discriminator's input devices are 48 um2 a device.

@@ -66,7 +66,7 @@ D4 holder running at a few nA                           holder at 0.1 uA and mor
 D5 csa input device with L of 0.5 um or more            L 0.15 um at 96 fingers and 2.09 mA, whose flicker    noise at tt, 27 and 105 C
                                                         share at OUT_SH stayed near 224 uV while its thermal
                                                         share fell from 423 to 317 uV
-D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 5.0 for 2.2 mV/fC, because R_W and the disc   pulse, and linearity at the
+D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 4.9 for 2.2 mV/fC, because R_W and the disc   pulse, and linearity at the
                                                         load OUT_SH more than planned; the linearity bench    three corners (amp_low_v)
                                                         prints the amplifier's lowest output at 200 fC
 == ==================================================== ===================================================== ===============================

@@ -31,6 +31,14 @@ def save(figure, path, run):
     print(f"{path}: written")
 
 
+def label(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+
+
 def linearity_runs(folder):
     runs = []
     for path in glob.glob(os.path.join(folder, "linearity_*.raw")):
@@ -52,11 +60,7 @@ def out_sh_curves(runs, path, run):
     for charge, data in runs:
         axes.plot(data["time"] * 1e9, data["v(xch.sh)"], label=f"{charge:g} fC", linewidth=1)
     axes.set_xlim(0, 400)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("OUT_SH (V)")
-    axes.set_title("Shaper output, tt")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+    label(axes, "time (ns)", "OUT_SH (V)", "Shaper output, tt")
     save(figure, path, run)
 
 
@@ -96,11 +100,7 @@ def enc_curve(values, path, run):
     figure, axes = plt.subplots(figsize=(5.5, 3.0))
     axes.plot([t for t, _ in points], [e for _, e in points], "o-", linewidth=1)
     axes.axhline(2500, color="tab:red", linewidth=0.8, linestyle="--", label="limit")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("ENC at 20 pF (e)")
-    axes.set_title("Noise, tt")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+    label(axes, "temperature (C)", "ENC at 20 pF (e)", "Noise, tt")
     save(figure, path, run)
 
 

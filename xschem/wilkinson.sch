@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1400 -480 0 0 {name=l26 sig_type=std_logic lab=X}
 T {X 1.00 V, held at VBL} 1160 -455 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 1400 -370 0 0 {name=RW W=1.41 L=101 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -370 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {R_W 23.9 kOhm, L from
+T {R_W 23.3 kOhm, L from
 the tt linearity run} 1150 -420 0 0 0.2 0.2 {}
 N 1400 -340 1400 -300 {lab=SH}
 C {devices/lab_pin.sym} 1400 -300 0 0 {name=l28 sig_type=std_logic lab=SH}

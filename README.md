@@ -53,14 +53,14 @@ The table below gives every row of signoff/goslope.toml at every corner where it
 
 The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run took 3 min 50 s on 8 cores.
 
-The two stretch rows are printed only. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.59 ns). The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
+The two stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.59 ns). Both stand in signoff/pending with their best figures, beside a find in the plan's nfet mismatch figure. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
 | Block | Circuit | Current |
 |---|---|---|
 | csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9 kOhm, Cf 0.5 pF, RC-filtered mirror gates | about 2.4 mA (fold source 2.32 mA) |
-| shaper | C1/C2 = 5.0 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
+| shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
 | disc | NMOS pair of 48 um2 devices with 750 ohm source degeneration, resistor loads, steered-current hysteresis of 3.0 mV, two gain stages | 0.16 mA |
 | wilkinson | R_W 23.3 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 in common centroid, drawn and extracted | 0.054 mA |
 | rundown_cmp | PMOS pair on C_W against VRD, 7 ns at 1 mV/ns | 0.038 mA |
