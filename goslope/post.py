@@ -61,6 +61,33 @@ def pair_figures(folder, name, threshold, after):
             "width_change_pct": pulse.change_percent(first, second)}
 
 
+def after_overload_figures(folder, name, threshold, hit):
+    """Width of a 100 fC hit at `hit` after a disturbance, against the lone width of the
+    same hit. The disturbance may give at most `allowed` pulses before the hit."""
+    data = load(folder, name, ("time", "v(out)"))
+    lone = load(folder, "lone.raw", ("time", "v(out)"))
+    time, out = data["time"], data["v(out)"]
+    before = time < hit
+    return time[before], out[before], pulse.widths(time, out, threshold, 1, hit)[0], \
+        pulse.widths(lone["time"], lone["v(out)"], threshold, 1, hit)[0]
+
+
+def overload_figures(folder, threshold, hit):
+    """The overload must give exactly one pulse, then the hit's width within its limit."""
+    time, out, width, lone = after_overload_figures(folder, "overload.raw", threshold, hit)
+    pulse.widths(time, out, threshold, 1)
+    return {"lone_ns": lone * 1e9, "after_ns": width * 1e9,
+            "width_change_pct": pulse.change_percent(lone, width)}
+
+
+def return_stroke_figures(folder, threshold, hit, test_start):
+    """A whole self-test gives one pulse, its return stroke none, then the hit's width."""
+    time, out, width, lone = after_overload_figures(folder, "selftest_return.raw", threshold, hit)
+    pulse.widths(time[time >= test_start], out[time >= test_start], threshold, 1)
+    return {"lone_ns": lone * 1e9, "after_ns": width * 1e9,
+            "width_change_pct": pulse.change_percent(lone, width)}
+
+
 def selftest_figures(folder):
     data = load(folder, "selftest.raw", ("time", "v(clk)", "v(out)", "v(done)", "v(pass)", "v(vdd)")
                 + COUNT_BITS)
@@ -81,10 +108,13 @@ def selftest_figures(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bench figures from raw files")
-    parser.add_argument("bench", choices=("pulse", "linearity", "double", "startup", "selftest"))
+    parser.add_argument("bench", choices=("pulse", "linearity", "double", "startup", "selftest",
+                                                 "overload", "selftest_return"))
     parser.add_argument("--start", type=float, default=100e-9, help="hit time in s")
     parser.add_argument("--after", type=float, default=None, help="ignore edges before this time in s")
     parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold in V")
+    parser.add_argument("--hit", type=float, default=2.1e-6, help="time of the measured hit in s")
+    parser.add_argument("--test-start", type=float, default=0.0, help="test mode start in s")
     options = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -108,6 +138,10 @@ def main(argv=None):
             figures = pair_figures(folder, "double.raw", options.threshold, options.after)
         elif options.bench == "startup":
             figures = pair_figures(folder, "startup.raw", options.threshold, options.after)
+        elif options.bench == "overload":
+            figures = overload_figures(folder, options.threshold, options.hit)
+        elif options.bench == "selftest_return":
+            figures = return_stroke_figures(folder, options.threshold, options.hit, options.test_start)
         else:
             figures = selftest_figures(folder)
     except (pulse.MeasureError, raw.RawError, OSError) as error:
