@@ -61,31 +61,32 @@ def pair_figures(folder, name, threshold, after):
             "width_change_pct": pulse.change_percent(first, second)}
 
 
-def after_overload_figures(folder, name, threshold, hit):
-    """Width of a 100 fC hit at `hit` after a disturbance, against the lone width of the
-    same hit. The disturbance may give at most `allowed` pulses before the hit."""
-    data = load(folder, name, ("time", "v(out)"))
-    lone = load(folder, "lone.raw", ("time", "v(out)"))
+def segment_widths(data, threshold, start, stop, expected):
+    """Widths of exactly `expected` pulses that begin between start and stop."""
     time, out = data["time"], data["v(out)"]
-    before = time < hit
-    return time[before], out[before], pulse.widths(time, out, threshold, 1, hit)[0], \
-        pulse.widths(lone["time"], lone["v(out)"], threshold, 1, hit)[0]
+    keep = (time >= start) & (time < stop)
+    return pulse.widths(time[keep], out[keep], threshold, expected)
 
 
 def overload_figures(folder, threshold, hit):
-    """The overload must give exactly one pulse, then the hit's width within its limit."""
-    time, out, width, lone = after_overload_figures(folder, "overload.raw", threshold, hit)
-    pulse.widths(time, out, threshold, 1)
-    return {"lone_ns": lone * 1e9, "after_ns": width * 1e9,
-            "width_change_pct": pulse.change_percent(lone, width)}
+    """The overload gives exactly one pulse, then the hit's width against the lone run's."""
+    data = load(folder, "overload.raw", ("time", "v(out)"))
+    lone = load(folder, "lone.raw", ("time", "v(out)"))
+    segment_widths(data, threshold, 0.0, hit, 1)
+    after = segment_widths(data, threshold, hit, float("inf"), 1)[0]
+    alone = segment_widths(lone, threshold, hit, float("inf"), 1)[0]
+    return {"lone_ns": alone * 1e9, "after_ns": after * 1e9,
+            "width_change_pct": pulse.change_percent(alone, after)}
 
 
-def return_stroke_figures(folder, threshold, hit, test_start):
-    """A whole self-test gives one pulse, its return stroke none, then the hit's width."""
-    time, out, width, lone = after_overload_figures(folder, "selftest_return.raw", threshold, hit)
-    pulse.widths(time[time >= test_start], out[time >= test_start], threshold, 1)
-    return {"lone_ns": lone * 1e9, "after_ns": width * 1e9,
-            "width_change_pct": pulse.change_percent(lone, width)}
+def return_stroke_figures(folder, threshold, test_start, hit):
+    """A lone hit, then a whole self-test whose return stroke gives no pulse, then the hit."""
+    data = load(folder, "selftest_return.raw", ("time", "v(out)"))
+    alone = segment_widths(data, threshold, 0.0, test_start, 1)[0]
+    segment_widths(data, threshold, test_start, hit, 1)
+    after = segment_widths(data, threshold, hit, float("inf"), 1)[0]
+    return {"lone_ns": alone * 1e9, "after_ns": after * 1e9,
+            "width_change_pct": pulse.change_percent(alone, after)}
 
 
 def selftest_figures(folder):
@@ -114,7 +115,7 @@ def main(argv=None):
     parser.add_argument("--after", type=float, default=None, help="ignore edges before this time in s")
     parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold in V")
     parser.add_argument("--hit", type=float, default=2.1e-6, help="time of the measured hit in s")
-    parser.add_argument("--test-start", type=float, default=0.0, help="test mode start in s")
+    parser.add_argument("--test-start", type=float, default=800e-9, help="test mode start in s")
     options = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -141,7 +142,7 @@ def main(argv=None):
         elif options.bench == "overload":
             figures = overload_figures(folder, options.threshold, options.hit)
         elif options.bench == "selftest_return":
-            figures = return_stroke_figures(folder, options.threshold, options.hit, options.test_start)
+            figures = return_stroke_figures(folder, options.threshold, options.test_start, options.hit)
         else:
             figures = selftest_figures(folder)
     except (pulse.MeasureError, raw.RawError, OSError) as error:

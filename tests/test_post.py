@@ -175,3 +175,82 @@ def test_pulse_width_left_out_when_fired_twice(tmp_path, monkeypatch, capsys):
     assert "peaking_ns" in captured.out
     assert "width_ns" not in captured.out
     assert "fired 2 times" in captured.err
+
+
+# overload and return stroke
+
+def write_overload(folder, overload_pulses, after_ns, lone_ns=240.0):
+    time = np.linspace(0, 2.6e-6, 260001)
+    out = np.zeros_like(time)
+    for rise, fall in overload_pulses:
+        out = out + logic(time, rise * 1e-9, fall * 1e-9)
+    if after_ns:
+        out = out + logic(time, 2110e-9, 2110e-9 + after_ns * 1e-9)
+    write_binary(folder / "overload.raw", {"time": time, "v(out)": out})
+    write_binary(folder / "lone.raw", {"time": time, "v(out)": logic(time, 2110e-9, 2110e-9 + lone_ns * 1e-9)})
+
+
+@pytest.mark.parametrize("after_ns, lone_ns", [(228.0, 240.0), (240.0, 228.0)])
+def test_overload_change_both_orders(tmp_path, after_ns, lone_ns):
+    write_overload(tmp_path, [(110, 1500)], after_ns, lone_ns)
+    figures = post.overload_figures(str(tmp_path), 0.9, 2.1e-6)
+    assert figures["lone_ns"] == pytest.approx(lone_ns, abs=0.05)
+    assert figures["after_ns"] == pytest.approx(after_ns, abs=0.05)
+    assert figures["width_change_pct"] == pytest.approx(12.0 / lone_ns * 100, rel=1e-3)
+
+
+def test_overload_firing_twice_gives_no_figure(tmp_path):
+    write_overload(tmp_path, [(110, 900), (1200, 1500)], 238.0)
+    with pytest.raises(pulse.MeasureError, match="fired 2 times"):
+        post.overload_figures(str(tmp_path), 0.9, 2.1e-6)
+
+
+def test_overload_without_the_hit_gives_no_figure(tmp_path):
+    write_overload(tmp_path, [(110, 1500)], 0.0)
+    with pytest.raises(pulse.MeasureError, match="fired 0 times"):
+        post.overload_figures(str(tmp_path), 0.9, 2.1e-6)
+
+
+def test_overload_swapped_edges_fail(tmp_path):
+    time = np.linspace(0, 2.6e-6, 26001)
+    inverted = 1.8 - logic(time, 110e-9, 1500e-9) - logic(time, 2110e-9, 2350e-9)
+    write_binary(tmp_path / "overload.raw", {"time": time, "v(out)": inverted})
+    write_binary(tmp_path / "lone.raw", {"time": time, "v(out)": logic(time, 2110e-9, 2350e-9)})
+    with pytest.raises(pulse.MeasureError):
+        post.overload_figures(str(tmp_path), 0.9, 2.1e-6)
+
+
+def test_truncated_overload_run_fails(tmp_path):
+    write_overload(tmp_path, [(110, 1500)], 238.0)
+    path = tmp_path / "overload.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(raw.RawError):
+        post.overload_figures(str(tmp_path), 0.9, 2.1e-6)
+
+
+def write_return(folder, pulses):
+    time = np.linspace(0, 3.7e-6, 370001)
+    out = np.zeros_like(time)
+    for rise, fall in pulses:
+        out = out + logic(time, rise * 1e-9, fall * 1e-9)
+    write_binary(folder / "selftest_return.raw", {"time": time, "v(out)": out})
+
+
+def test_return_stroke_figures(tmp_path):
+    write_return(tmp_path, [(101, 341), (900, 1140), (3301, 3531)])
+    figures = post.return_stroke_figures(str(tmp_path), 0.9, 800e-9, 3.3e-6)
+    assert figures["lone_ns"] == pytest.approx(240.0, abs=0.05)
+    assert figures["after_ns"] == pytest.approx(230.0, abs=0.05)
+    assert figures["width_change_pct"] == pytest.approx(10.0 / 240.0 * 100, rel=1e-3)
+
+
+def test_return_stroke_pulse_gives_no_figure(tmp_path):
+    write_return(tmp_path, [(101, 341), (900, 1140), (1300, 1400), (3301, 3531)])
+    with pytest.raises(pulse.MeasureError, match="fired 2 times"):
+        post.return_stroke_figures(str(tmp_path), 0.9, 800e-9, 3.3e-6)
+
+
+def test_return_stroke_without_the_test_hit_gives_no_figure(tmp_path):
+    write_return(tmp_path, [(101, 341), (3301, 3531)])
+    with pytest.raises(pulse.MeasureError, match="fired 0 times"):
+        post.return_stroke_figures(str(tmp_path), 0.9, 800e-9, 3.3e-6)
