@@ -116,23 +116,76 @@ module records_tb;
     // 100 fC hits at random times, fixed seed
     // ------------------------------------------------------------------------
 
+    localparam real PILE_NS = 60.0;
+
     real rates_khz[] = '{100, 300, 1000};
+    real bins_ns[]   = '{0, 1000, 3000, 10000};
+
+    realtime hits_at[$];
+    real     spacing_of[$];
+    int      piled_of[$];
+    int      trigger;
+    int      piled;
+
+    // The hit that starts a width is the last one before its rising edge. A
+    // width is piled up when another hit lands within PILE_NS before that hit
+    // or after the rising edge, while the window still integrates its charge.
+    always @(negedge out) if (collecting) begin
+        trigger = -1;
+        piled   = 0;
+        foreach (hits_at[n]) begin
+            if (hits_at[n] <= rise_at) trigger = n;
+            else if (hits_at[n] < rise_at + PILE_NS) piled = 1;
+        end
+        if (trigger > 0 && hits_at[trigger] - hits_at[trigger - 1] < PILE_NS) piled = 1;
+        spacing_of.push_back(trigger > 0 ? hits_at[trigger] - hits_at[trigger - 1] : 1.0e9);
+        piled_of.push_back(piled);
+    end
+
+    function automatic bit chosen(int n, real low, real high, bit clean_only);
+        return spacing_of[n] >= low && spacing_of[n] < high && (!clean_only || piled_of[n] == 0);
+    endfunction
+
+    task automatic spread(input real low, input real high, input bit clean_only);
+        real mean, sigma;
+        int  count;
+        count = 0;
+        mean  = 0.0;
+        foreach (collected[n]) if (chosen(n, low, high, clean_only)) begin
+            count++;
+            mean += collected[n];
+        end
+        mean  = count > 0 ? mean / count : 0.0;
+        sigma = 0.0;
+        foreach (collected[n]) if (chosen(n, low, high, clean_only)) sigma += (collected[n] - mean) ** 2;
+        sigma = count > 1 ? $sqrt(sigma / (count - 1)) : 0.0;
+        if (clean_only)
+            $display("rate:   not piled up                 %3d widths  mean %8.2f ns  sigma %6.2f ns",
+                     count, mean, sigma);
+        else
+            $display("rate:   spacing %6.0f to %7.0f ns  %3d widths  mean %8.2f ns  sigma %6.2f ns",
+                     low, high, count, mean, sigma);
+    endtask
 
     // A hit that lands while OUT is high is lost, so the share of hits that
     // give a width shows the dead time.
     task automatic hit_rate;
-        real alone, gap, mean, sigma;
-        int  seed;
+        real alone, gap, mean, sigma, widest, widest_spacing;
+        int  seed, widest_piled, piled_count;
         single(100.0, alone);
         $display("rate: single 100 fC width %.2f ns", alone);
         foreach (rates_khz[i]) begin
             seed = 1;
             #(REST_NS);
             collected.delete();
+            hits_at.delete();
+            spacing_of.delete();
+            piled_of.delete();
             collecting = 1'b1;
             for (int n = 0; n < HITS; n++) begin
                 gap = $dist_exponential(seed, 1000000) / rates_khz[i];
                 #(gap);
+                hits_at.push_back($realtime);
                 fork deposit(100.0); join_none
             end
             #(1500.0);
@@ -144,6 +197,24 @@ module records_tb;
             $display("rate: %6.0f kHz  %0d of %0d hits give a width  mean %8.2f ns (%7.3f %%)  sigma %.2f ns",
                      rates_khz[i], collected.size(), HITS, mean, (mean - alone) / alone * 100.0,
                      $sqrt(sigma));
+
+            // spread by the spacing to the hit before, then without the
+            // piled-up widths
+            foreach (bins_ns[b])
+                spread(bins_ns[b], (b + 1 < bins_ns.size()) ? bins_ns[b + 1] : 1.0e6, 1'b0);
+            spread(0.0, 1.0e6, 1'b1);
+            widest      = 0.0;
+            piled_count = 0;
+            foreach (collected[n]) begin
+                piled_count += piled_of[n];
+                if (collected[n] > widest) begin
+                    widest         = collected[n];
+                    widest_spacing = spacing_of[n];
+                    widest_piled   = piled_of[n];
+                end
+            end
+            $display("rate:   %0d piled up  widest %8.2f ns  spacing %8.0f ns  piled up %0d",
+                     piled_count, widest, widest_spacing, widest_piled);
         end
     endtask
 
