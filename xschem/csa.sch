@@ -110,17 +110,18 @@ T {NLS 0.25 V} 600 -90 0 0 0.2 0.2 {layer=8}
 T {Feedback} 750 -1000 0 0 0.3 0.3 {}
 L 4 750 -970 1250 -970 {}
 
-C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=RF W=1.41 L=37.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=RF W=1.41 L=40.02 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -400 0 0 {name=CF model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -400 0 0 {name=CF model=cap_mim_m3_1 W=15.23 L=15.23 MF=1 spiceprefix=X}
 N 800 -430 800 -470 {lab=FB}
 N 950 -430 950 -470 {lab=FB}
 N 800 -470 950 -470 {lab=FB}
 C {devices/lab_pin.sym} 800 -470 0 0 {name=l17 sig_type=std_logic lab=FB}
 N 800 -370 800 -210 {lab=OUT}
 N 950 -370 950 -210 {lab=OUT}
-T {Rf 9 k, Rf Cf 4.5 ns} 820 -560 0 0 0.2 0.2 {}
-T {Cf 0.5 pF, 2 mV/fC} 970 -400 0 0 0.2 0.2 {}
+T {Rf 9.5 k, Rf Cf 4.5 ns; more csa gain} 820 -580 0 0 0.2 0.2 {}
+T {cuts the shaper's share of the ENC} 820 -560 0 0 0.2 0.2 {}
+T {Cf 0.47 pF, 2.1 mV/fC} 970 -400 0 0 0.2 0.2 {}
 
 N 180 -210 500 -210 {lab=OUT}
 N 500 -210 800 -210 {lab=OUT}
@@ -234,14 +235,14 @@ C {sky130_fd_pr/res_high_po.sym} 750 850 0 0 {name=RCG W=0.69 L=212 model=res_hi
 C {devices/lab_pin.sym} 730 850 0 0 {name=l34 sig_type=std_logic lab=VSS}
 N 600 820 750 820 {lab=CGD}
 N 750 880 750 920 {lab=CG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 950 0 0 {name=CCG model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 950 0 0 {name=CCG model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 N 750 920 850 920 {lab=CG}
 N 850 920 920 920 {lab=CG}
 N 850 980 850 1250 {lab=VSS}
 C {devices/lab_pin.sym} 920 920 0 1 {name=l35 sig_type=std_logic lab=CG}
-T {100 k, with CCG 0.5 MHz} 770 780 0 0 0.2 0.2 {}
-T {3.2 pF holds CG} 870 970 0 0 0.2 0.2 {}
-T {against MC Cgd} 870 990 0 0 0.2 0.2 {}
+T {100 k, with CCG 0.22 MHz} 770 780 0 0 0.2 0.2 {}
+T {7.2 pF holds CG against MC Cgd} 870 970 0 0 0.2 0.2 {}
+T {and filters the IB noise reaching CG} 870 990 0 0 0.2 0.2 {}
 
 T {Sink reference} 1050 380 0 0 0.3 0.3 {}
 L 4 1050 410 1600 410 {}
