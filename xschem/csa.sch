@@ -68,7 +68,7 @@ T {reaches OUT against the M1 gds at X} 220 -320 0 0 0.2 0.2 {}
 T {CG 0.45 V (0.12 V at slow_cold)} 220 -290 0 0 0.2 0.2 {layer=8}
 
 N 180 -270 180 -150 {lab=OUT}
-T {OUT 0.59 V idle, 0.18 V higher at 200 fC} 220 -250 0 0 0.2 0.2 {layer=8}
+T {OUT 0.59 V idle, 0.19 V higher at 200 fC} 220 -250 0 0 0.2 0.2 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8.sym} 160 -120 0 0 {name=MNL L=1 W=384 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -120 0 1 {name=l8 sig_type=std_logic lab=VSS}
