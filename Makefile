@@ -103,7 +103,8 @@ test: netlist rtl layout pytest signoff
 
 # runs outside CI, recorded in doc/crossings.rst
 CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high
-CROSSING_BENCHES := pulse startup linearity selftest csa_op csa_loop shaper_loop holder_loop gm_loop
+CROSSING_BENCHES := pulse startup linearity selftest csa_op csa_loop shaper_loop holder_loop gm_loop \
+                    overload selftest_return
 
 # one job a bench, each bench over the four corners (make -j4 crossings)
 crossings: $(CROSSING_BENCHES:%=crossing-%)

@@ -113,6 +113,38 @@ module records_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // 100 fC width against its delay after a 2 pC hit
+    // ------------------------------------------------------------------------
+
+    real delays[] = '{500, 700, 1000, 1500, 2000, 3000, 5000, 10000, 20000};
+
+    task automatic after_overload;
+        real     alone, width;
+        realtime hit_at;
+        int      overload_widths;
+        single(100.0, alone);
+        $display("overload: single 100 fC width %.2f ns", alone);
+        foreach (delays[i]) begin
+            #(REST_NS);
+            overload_widths = widths_seen;
+            deposit(2000.0);
+            #(delays[i] - PULSE_NS);
+            overload_widths = widths_seen - overload_widths;
+            hit_at = $realtime;
+            deposit(100.0);
+            #(1500.0);
+            if (rise_at >= hit_at) begin
+                width = last_width;
+                $display("overload: delay %6.0f ns  2 pC widths before %0d  width %8.2f ns  change %7.3f %%",
+                         delays[i], overload_widths, width, (width - alone) / alone * 100.0);
+            end else begin
+                $display("overload: delay %6.0f ns  2 pC widths before %0d  no width", delays[i],
+                         overload_widths);
+            end
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // 100 fC hits at random times, fixed seed
     // ------------------------------------------------------------------------
 
@@ -221,6 +253,7 @@ module records_tb;
     initial begin
         width_line();
         pulse_pairs();
+        after_overload();
         hit_rate();
         $finish;
     end
