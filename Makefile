@@ -12,7 +12,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold clean
+.PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold noise-split clean
 
 all: netlist rtl
 
@@ -113,6 +113,13 @@ crossing-%: deps netlist rtl layout
 	@for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $* --corner $$corner | head -1; \
 	done
+
+# ENC at tt and 105 C split by source, for the datasheet
+NOISE_RUN := build/signoff/goslope.sim.noise/spec/noise/tt_temp_105.0
+
+noise-split: deps netlist rtl layout
+	signoff sim $(CONFIG) noise --corner tt --at temp=105
+	$(PYTHON) -m goslope.noise $(NOISE_RUN)
 
 offset-cold: deps netlist rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 100

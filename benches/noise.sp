@@ -32,12 +32,17 @@ meas tran lowest min v(xch.sh) from=100n to=300n
 let volt_per_electron = (baseline - lowest) / (100e-15 / 1.602177e-19)
 set volt_per_electron = $&volt_per_electron
 
+* The last argument keeps each device's share, which the ENC split reads
+* from noise_split.raw.
 save all
-noise v(xch.sh) vreference dec 20 1k 10g
+noise v(xch.sh) vreference dec 20 1k 10g 1
 setplot noise2
 let noise_rms_uv = onoise_total * 1e6
 let enc_e = onoise_total / $volt_per_electron
+let volt_per_electron = $volt_per_electron
 echo "noise_rms_uv = $&noise_rms_uv"
 echo "enc_e = $&enc_e"
+set filetype=ascii
+write noise_split.raw all
 .endc
 .end

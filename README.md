@@ -93,5 +93,6 @@ The Makefile has the targets below.
 | `make layout-plot` | writes doc/wilkinson_layout.png from the drawn core |
 | `make -j4 crossings` | runs the channel benches at the crossings of the ranges, outside CI |
 | `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
+| `make noise-split` | runs the noise bench at tt and 105 C and prints the ENC of each noise source |
 
 On a fresh machine both `make sim` and `make test` install the Python packages that they use (numpy, scipy and pytest, through pip), and need only the tools above besides. `.ci/run` checks for those tools and then calls `make test`.
