@@ -16,6 +16,8 @@ T {clamp level and rundown reference} 1520 -540 0 0 0.3 0.3 {}
 L 4 1520 -510 1900 -510 {}
 T {power-on reset} 1940 -540 0 0 0.3 0.3 {}
 L 4 1940 -510 2820 -510 {}
+T {overload level and restore current} 2900 -540 0 0 0.3 0.3 {}
+L 4 2900 -510 3420 -510 {}
 
 C {devices/iopin.sym} -500 -400 0 1 {name=p11 lab=VDD}
 C {devices/iopin.sym} -500 500 0 1 {name=p12 lab=VSS}
@@ -29,7 +31,9 @@ C {devices/opin.sym} 2800 280 0 0 {name=p7 lab=IB_DISC}
 C {devices/opin.sym} 2800 320 0 0 {name=p8 lab=IB_WIL}
 C {devices/opin.sym} 2800 360 0 0 {name=p9 lab=IB_RC}
 C {devices/opin.sym} 2800 400 0 0 {name=p10 lab=IB_CTL}
-T {IREF 10 uA in, each IB output 10 uA out, supply 79 uA} -480 240 0 0 0.2 0.2 {}
+C {devices/opin.sym} 3400 60 0 0 {name=p13 lab=VOVL}
+C {devices/opin.sym} 3400 -140 0 0 {name=p14 lab=IB_RST}
+T {IREF 10 uA in, each IB output 10 uA out but IB_RST 1.25 uA, supply 83 uA} -480 240 0 0 0.2 0.2 {}
 N -500 -400 2800 -400 {lab=VDD}
 N -500 500 2800 500 {lab=VSS}
 
@@ -229,3 +233,27 @@ N 2700 -20 2700 20 {lab=POR}
 N 2700 0 2800 0 {lab=POR}
 T {output driver, POR follows
 VDD while RAMP is low} 2620 120 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MOO W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 -200 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l103 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 3020 -170 0 1 {name=l104 sig_type=std_logic lab=VOVL}
+T {2.5 uA, a quarter of MPD} 2920 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 60 0 0 {name=ROVL W=0.69 L=218 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l105 sig_type=std_logic lab=VOVL}
+C {devices/lab_pin.sym} 3000 60 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 90 0 1 {name=l107 sig_type=std_logic lab=VSS}
+T {120 kOhm, VOVL 0.30 V,
+0.33 V slow_cold, 0.27 V fast_hot} 2920 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 60 0 0 {name=COVL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3160 30 0 1 {name=l108 sig_type=std_logic lab=VOVL}
+C {devices/lab_pin.sym} 3160 90 0 1 {name=l109 sig_type=std_logic lab=VSS}
+T {0.5 pF against the flag's kick} 3120 200 0 0 0.2 0.2 {}
+T {VOVL 0.30 V} 3040 -10 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=MOR W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -230 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3320 -200 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l112 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 3320 -170 0 1 {name=l113 sig_type=std_logic lab=IB_RST}
+T {1.25 uA to the restore ramp} 3240 -290 0 0 0.2 0.2 {}

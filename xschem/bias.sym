@@ -22,6 +22,9 @@ T {VCL} 25 -106 0 0 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=VRD dir=out}
 L 4 80 -80 60 -80 {}
 T {VRD} 25 -86 0 0 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=VOVL dir=out}
+L 4 80 60 60 60 {}
+T {VOVL} 25 54 0 0 0.15 0.15 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=IB_CSA dir=out}
 L 4 80 -60 60 -60 {}
 T {IB_CSA} 10 -66 0 0 0.15 0.15 {}
@@ -40,6 +43,9 @@ T {IB_RC} 10 14 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=IB_CTL dir=out}
 L 4 80 40 60 40 {}
 T {IB_CTL} 10 34 0 0 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=IB_RST dir=out}
+L 4 80 80 60 80 {}
+T {IB_RST} 10 74 0 0 0.15 0.15 {}
 B 5 77.5 97.5 82.5 102.5 {name=VDD dir=inout}
 L 4 80 100 60 100 {}
 T {VDD} 30 94 0 0 0.15 0.15 {}

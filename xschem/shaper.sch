@@ -11,7 +11,7 @@ C {devices/iopin.sym} 1000 -1150 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 1200 -1150 0 0 {name=p7 lab=VSS}
 C {devices/ipin.sym} -500 -740 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -500 -620 0 0 {name=p3 lab=VBL}
-C {devices/ipin.sym} -500 -580 0 0 {name=p4 lab=POR}
+C {devices/ipin.sym} -500 -580 0 0 {name=p4 lab=RESET}
 C {devices/iopin.sym} -500 -540 0 0 {name=p8 lab=SUM}
 C {devices/ipin.sym} -500 -500 0 0 {name=p9 lab=SUMG}
 C {devices/ipin.sym} -500 -460 0 0 {name=p10 lab=SENSE}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1800 -60 0 0 {name=l45 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1840 -30 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1840 -60 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {0.1 uA from IB, VG settles in 1 us} 1760 0 0 0 0.2 0.2 {}
-T {Reset transconductor, on while POR is high} 800 100 0 0 0.3 0.3 {}
+T {Reset transconductor, on while RESET is high} 800 100 0 0 0.3 0.3 {}
 L 4 800 130 1780 130 {}
 T {minimum width, gate cut to the rail at release,} 800 160 0 0 0.2 0.2 {}
 T {L 4 keeps the mirror offset near 1 mV} 800 180 0 0 0.2 0.2 {}
@@ -249,7 +249,7 @@ N 980 300 1100 300 {lab=D1}
 N 1100 300 1100 280 {lab=D1}
 N 980 300 980 370 {lab=D1}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 250 0 0 {name=MSW1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 250 0 0 {name=l53 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l53 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 1100 220 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=MR1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 940 400 0 0 {name=l56 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 400 0 1 {name=l57 sig_type=std_logic lab=VSS}
 T {pair 0.25 uA each, C2/gm about 30 ns} 800 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 250 0 1 {name=MSW2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l58 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 1260 250 0 1 {name=l58 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 250 0 1 {name=MRD2 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -284,7 +284,7 @@ N 1160 450 1340 450 {lab=RTS}
 N 1340 450 1340 430 {lab=RTS}
 N 1160 450 1160 470 {lab=RTS}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=MRS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l67 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l67 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 1160 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {tail switch} 1200 510 0 0 0.2 0.2 {}
 N 1160 530 1160 570 {lab=RT}
@@ -309,11 +309,11 @@ C {devices/lab_pin.sym} 1720 370 0 1 {name=l74 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MSW3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 520 0 0 {name=l77 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 1580 520 0 0 {name=l77 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 1620 550 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 520 0 1 {name=l79 sig_type=std_logic lab=VSS}
 T {holds MRN off after release} 1640 560 0 0 0.2 0.2 {}
-T {POR inverter} 1880 100 0 0 0.3 0.3 {}
+T {RESET inverter} 1880 100 0 0 0.3 0.3 {}
 L 4 1880 130 2150 130 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 250 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 220 0 1 {name=l80 sig_type=std_logic lab=VDD}
@@ -321,14 +321,86 @@ C {devices/lab_pin.sym} 1980 250 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 390 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 420 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 390 0 1 {name=l83 sig_type=std_logic lab=VSS}
-N 1980 280 1980 320 {lab=PORB}
-N 1980 320 1980 360 {lab=PORB}
-N 1980 320 2060 320 {lab=PORB}
-C {devices/lab_pin.sym} 2060 320 0 1 {name=l84 sig_type=std_logic lab=PORB}
-N 1940 250 1920 250 {lab=POR}
-N 1920 250 1920 320 {lab=POR}
-N 1920 320 1920 390 {lab=POR}
-N 1920 390 1940 390 {lab=POR}
-N 1860 320 1920 320 {lab=POR}
-C {devices/lab_pin.sym} 1860 320 0 0 {name=l85 sig_type=std_logic lab=POR}
-T {PORB at VDD after release} 1880 460 0 0 0.2 0.2 {layer=8}
+N 1980 280 1980 320 {lab=RESETB}
+N 1980 320 1980 360 {lab=RESETB}
+N 1980 320 2060 320 {lab=RESETB}
+C {devices/lab_pin.sym} 2060 320 0 1 {name=l84 sig_type=std_logic lab=RESETB}
+N 1940 250 1920 250 {lab=RESET}
+N 1920 250 1920 320 {lab=RESET}
+N 1920 320 1920 390 {lab=RESET}
+N 1920 390 1940 390 {lab=RESET}
+N 1860 320 1920 320 {lab=RESET}
+C {devices/lab_pin.sym} 1860 320 0 0 {name=l85 sig_type=std_logic lab=RESET}
+T {RESETB at VDD after release} 1880 460 0 0 0.2 0.2 {layer=8}
+C {devices/ipin.sym} -500 -300 0 0 {name=p11 lab=VOVL}
+C {devices/opin.sym} 3300 400 0 0 {name=p12 lab=OVL}
+T {Overload flag, OVL high while OUTA is below VOVL} 2300 100 0 0 0.3 0.3 {}
+L 4 2300 130 3320 130 {}
+T {VOVL 0.30 V from the bias block, below the 0.38 V that 200 fC reaches at fast_hot} 2300 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 250 0 0 {name=MFP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 220 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 250 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2340 250 0 0 {name=l88 sig_type=std_logic lab=FP}
+C {devices/lab_pin.sym} 2380 280 0 1 {name=l89 sig_type=std_logic lab=FP}
+T {pfet diode} 2300 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 600 0 0 {name=MFB L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 570 0 1 {name=l90 sig_type=std_logic lab=FP}
+C {devices/lab_pin.sym} 2340 600 0 0 {name=l91 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 2380 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2380 630 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {0.75 uA, as the holder tail} 2300 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 250 0 0 {name=MFT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 220 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 250 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2500 250 0 0 {name=l96 sig_type=std_logic lab=FP}
+C {devices/lab_pin.sym} 2540 280 0 1 {name=l97 sig_type=std_logic lab=FT}
+T {tail 1.5 uA, flips in 3 ns} 2480 190 0 0 0.2 0.2 {}
+T {FT 1.05 V idle} 2560 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 400 0 0 {name=MFA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 370 0 1 {name=l98 sig_type=std_logic lab=FT}
+C {devices/lab_pin.sym} 2540 400 0 1 {name=l99 sig_type=std_logic lab=FT}
+C {devices/lab_pin.sym} 2500 400 0 0 {name=l100 sig_type=std_logic lab=OUTA}
+C {devices/lab_pin.sym} 2540 430 0 1 {name=l101 sig_type=std_logic lab=FC}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MFR L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 370 0 1 {name=l102 sig_type=std_logic lab=FT}
+C {devices/lab_pin.sym} 2720 400 0 1 {name=l103 sig_type=std_logic lab=FT}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l104 sig_type=std_logic lab=VOVL}
+C {devices/lab_pin.sym} 2720 430 0 1 {name=l105 sig_type=std_logic lab=FD}
+T {pfet pair 1/0.5, bulk on source, sigma near 8 mV} 2480 340 0 0 0.2 0.2 {}
+T {MFA is off while OUTA is above VOVL, so OUTA sees about 1 fF. FC, on its drain, swings only in an overload.} 2300 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 550 0 0 {name=MFM L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 520 0 1 {name=l106 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 2500 550 0 0 {name=l107 sig_type=std_logic lab=FD}
+C {devices/lab_pin.sym} 2540 550 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2540 580 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 550 0 0 {name=MFD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 520 0 1 {name=l110 sig_type=std_logic lab=FD}
+C {devices/lab_pin.sym} 2680 550 0 0 {name=l111 sig_type=std_logic lab=FD}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 580 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {mirror load 1/1} 2560 600 0 0 0.2 0.2 {}
+T {FC near VSS idle} 2440 470 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 250 0 0 {name=MFL L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 220 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2900 250 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2860 250 0 0 {name=l116 sig_type=std_logic lab=FP}
+C {devices/lab_pin.sym} 2900 280 0 1 {name=l117 sig_type=std_logic lab=FS}
+T {load 0.75 uA, drawn only in an overload} 2840 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 550 0 0 {name=MFS L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 520 0 1 {name=l118 sig_type=std_logic lab=FS}
+C {devices/lab_pin.sym} 2860 550 0 0 {name=l119 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 2900 550 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 580 0 1 {name=l121 sig_type=std_logic lab=VSS}
+T {gain stage, small gate on FC} 2840 610 0 0 0.2 0.2 {}
+T {FS at VDD idle} 2920 470 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 250 0 0 {name=MFIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3080 220 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3080 250 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3040 250 0 0 {name=l124 sig_type=std_logic lab=FS}
+C {devices/lab_pin.sym} 3080 280 0 1 {name=l125 sig_type=std_logic lab=OVL}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 550 0 0 {name=MFIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3080 520 0 1 {name=l126 sig_type=std_logic lab=OVL}
+C {devices/lab_pin.sym} 3040 550 0 0 {name=l127 sig_type=std_logic lab=FS}
+C {devices/lab_pin.sym} 3080 550 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3080 580 0 1 {name=l129 sig_type=std_logic lab=VSS}
+T {minimum inverter} 3020 610 0 0 0.2 0.2 {}

@@ -19,9 +19,15 @@ T {OUT} 30 -86 0 0 0.15 0.15 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=VBL dir=in}
 L 4 -80 -40 -60 -40 {}
 T {VBL} -57 -46 0 0 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=POR dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=RESET dir=in}
 L 4 -80 0 -60 0 {}
-T {POR} -57 -6 0 0 0.15 0.15 {}
+T {RESET} -57 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VOVL dir=in}
+L 4 -80 20 -60 20 {}
+T {VOVL} -57 14 0 0 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=OVL dir=out}
+L 4 80 -40 60 -40 {}
+T {OVL} 30 -46 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=IB dir=in}
 L 4 -80 40 -60 40 {}
 T {IB} -57 34 0 0 0.15 0.15 {}
