@@ -29,7 +29,7 @@ xrundown cw vrd cmp ib_rc VDD VSS rundown_cmp
 xcontrol disc cmp GATE por OUT integ run clamp ib_ctl VDD VSS wilk_ctrl
 
 * overload restore
-xrestore por ovl disc run ib_rst RESET VDD VSS restore
+xrestore por ovl disc run clamp ib_rst RESET VDD VSS restore
 
 * wire loads between blocks, from a block pitch near 100 um at 0.1 fF/um
 cw_csa   csa_out VSS 10f
