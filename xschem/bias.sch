@@ -33,7 +33,7 @@ C {devices/opin.sym} 2800 360 0 0 {name=p9 lab=IB_RC}
 C {devices/opin.sym} 2800 400 0 0 {name=p10 lab=IB_CTL}
 C {devices/opin.sym} 3400 60 0 0 {name=p13 lab=VOVL}
 C {devices/opin.sym} 3400 -140 0 0 {name=p14 lab=IB_RST}
-T {IREF 10 uA in, each IB output 10 uA out but IB_RST 1.25 uA, supply 83 uA} -480 240 0 0 0.2 0.2 {}
+T {IREF 10 uA in, each IB output 10 uA out but IB_RST 1.8 uA, supply 84 uA} -480 240 0 0 0.2 0.2 {}
 N -500 -400 2800 -400 {lab=VDD}
 N -500 500 2800 500 {lab=VSS}
 
@@ -239,13 +239,13 @@ C {devices/lab_pin.sym} 3020 -230 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3020 -200 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2980 -200 0 0 {name=l103 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3020 -170 0 1 {name=l104 sig_type=std_logic lab=VOVL}
-T {2.5 uA, a quarter of MPD} 2920 -290 0 0 0.2 0.2 {}
+T {2.9 uA, the narrow copy runs over its W ratio} 2920 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3020 60 0 0 {name=ROVL W=0.69 L=218 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l105 sig_type=std_logic lab=VOVL}
 C {devices/lab_pin.sym} 3000 60 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 90 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {120 kOhm, VOVL 0.30 V,
-0.33 V slow_cold, 0.27 V fast_hot} 2920 120 0 0 0.2 0.2 {}
+T {103 kOhm, VOVL 0.30 V,
+0.32 V slow_cold, 0.27 V fast_hot} 2920 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 60 0 0 {name=COVL model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3160 30 0 1 {name=l108 sig_type=std_logic lab=VOVL}
 C {devices/lab_pin.sym} 3160 90 0 1 {name=l109 sig_type=std_logic lab=VSS}
@@ -256,4 +256,4 @@ C {devices/lab_pin.sym} 3320 -230 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3320 -200 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3280 -200 0 0 {name=l112 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3320 -170 0 1 {name=l113 sig_type=std_logic lab=IB_RST}
-T {1.25 uA to the restore ramp} 3240 -290 0 0 0.2 0.2 {}
+T {1.8 uA to the restore ramp} 3240 -290 0 0 0.2 0.2 {}

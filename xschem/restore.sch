@@ -26,8 +26,48 @@ C {devices/ipin.sym} -300 500 0 0 {name=p5 lab=IB}
 C {devices/iopin.sym} -300 540 0 1 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 580 0 1 {name=p7 lab=VSS}
 C {devices/opin.sym} 3900 300 0 0 {name=p8 lab=RESET}
-T {IB 1.7 uA in, OVL from the shaper, DISC, RUN and CLAMP from wilk_ctrl} -280 640 0 0 0.2 0.2 {}
+T {IB 1.8 uA in, OVL from the shaper, DISC, RUN and CLAMP from wilk_ctrl} -280 640 0 0 0.2 0.2 {}
 T {POR holds the hold latch clear, so RESET follows POR exactly through power-up.} -280 680 0 0 0.2 0.2 {}
+
+T {idle clear} -1300 -500 0 0 0.3 0.3 {}
+L 4 -1300 -470 -420 -470 {}
+T {CLAMP_B = not CLAMP} -1300 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -100 0 0 {name=MCBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -130 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1180 -100 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1220 -100 0 0 {name=l177 sig_type=std_logic lab=CLAMP}
+C {devices/lab_pin.sym} -1180 -70 0 1 {name=l178 sig_type=std_logic lab=CLAMP_B}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 150 0 0 {name=MCBN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 120 0 1 {name=l179 sig_type=std_logic lab=CLAMP_B}
+C {devices/lab_pin.sym} -1220 150 0 0 {name=l180 sig_type=std_logic lab=CLAMP}
+C {devices/lab_pin.sym} -1180 150 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1180 180 0 1 {name=l182 sig_type=std_logic lab=VSS}
+T {minimum inverter} -1280 230 0 0 0.2 0.2 {}
+
+T {IDLE = nor(CLAMP_B, DISC)} -1000 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -200 0 0 {name=MIDP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -230 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -880 -200 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -920 -200 0 0 {name=l185 sig_type=std_logic lab=CLAMP_B}
+C {devices/lab_pin.sym} -880 -170 0 1 {name=l186 sig_type=std_logic lab=IDLE_S}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=MIDP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 -130 0 1 {name=l187 sig_type=std_logic lab=IDLE_S}
+C {devices/lab_pin.sym} -880 -100 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -920 -100 0 0 {name=l189 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -880 -70 0 1 {name=l190 sig_type=std_logic lab=IDLE}
+C {sky130_fd_pr/nfet_01v8.sym} -900 150 0 0 {name=MIDN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -880 120 0 1 {name=l191 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} -920 150 0 0 {name=l192 sig_type=std_logic lab=CLAMP_B}
+C {devices/lab_pin.sym} -880 150 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -880 180 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -780 150 0 0 {name=MIDN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -760 120 0 1 {name=l195 sig_type=std_logic lab=IDLE}
+C {devices/lab_pin.sym} -800 150 0 0 {name=l196 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -760 150 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -760 180 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {nor2 stacks 2x width} -1000 230 0 0 0.2 0.2 {}
+T {The flag clears while the channel is idle, so a flag that no restore took up
+does not wait for the next hit, and the operating point finds the flag low.} -1300 300 0 0 0.2 0.2 {}
 
 T {FLAG = nor(IDLE, END, FLAG_B)} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MFLP1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -197,7 +237,7 @@ C {devices/lab_pin.sym} 2420 120 0 1 {name=l113 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l114 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2420 150 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 180 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {IB diode 1.7 uA} 2320 230 0 0 0.2 0.2 {}
+T {IB diode 1.8 uA} 2320 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 150 0 0 {name=MRC L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 120 0 1 {name=l117 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 2540 150 0 0 {name=l118 sig_type=std_logic lab=IB}
@@ -215,7 +255,7 @@ C {devices/lab_pin.sym} 2700 120 0 1 {name=l125 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 2700 180 0 1 {name=l126 sig_type=std_logic lab=VSS}
 T {0.57 pF, VDD to the inverter
 threshold in 300 ns} 2640 230 0 0 0.2 0.2 {}
-T {RAMP at VDD idle, 3 mV/ns down} 2600 -40 0 0 0.2 0.2 {layer=8}
+T {RAMP at VDD idle, 3.2 mV/ns down} 2600 -40 0 0 0.2 0.2 {layer=8}
 
 T {TIMEOUT = not RAMP, END two stages on} 2750 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 -100 0 0 {name=MT1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -285,43 +325,3 @@ C {devices/lab_pin.sym} 3730 150 0 0 {name=l172 sig_type=std_logic lab=RESET_B}
 C {devices/lab_pin.sym} 3770 150 0 1 {name=l173 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3770 180 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {driver as the POR driver in bias} 3680 230 0 0 0.2 0.2 {}
-
-T {idle clear} -1300 -500 0 0 0.3 0.3 {}
-L 4 -1300 -470 -420 -470 {}
-T {CLAMP_B = not CLAMP} -1300 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -100 0 0 {name=MCBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 -130 0 1 {name=l175 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1180 -100 0 1 {name=l176 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1220 -100 0 0 {name=l177 sig_type=std_logic lab=CLAMP}
-C {devices/lab_pin.sym} -1180 -70 0 1 {name=l178 sig_type=std_logic lab=CLAMP_B}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 150 0 0 {name=MCBN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 120 0 1 {name=l179 sig_type=std_logic lab=CLAMP_B}
-C {devices/lab_pin.sym} -1220 150 0 0 {name=l180 sig_type=std_logic lab=CLAMP}
-C {devices/lab_pin.sym} -1180 150 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1180 180 0 1 {name=l182 sig_type=std_logic lab=VSS}
-T {minimum inverter} -1280 230 0 0 0.2 0.2 {}
-
-T {IDLE = nor(CLAMP_B, DISC)} -1000 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -200 0 0 {name=MIDP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 -230 0 1 {name=l183 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -880 -200 0 1 {name=l184 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -920 -200 0 0 {name=l185 sig_type=std_logic lab=CLAMP_B}
-C {devices/lab_pin.sym} -880 -170 0 1 {name=l186 sig_type=std_logic lab=IDLE_S}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=MIDP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 -130 0 1 {name=l187 sig_type=std_logic lab=IDLE_S}
-C {devices/lab_pin.sym} -880 -100 0 1 {name=l188 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -920 -100 0 0 {name=l189 sig_type=std_logic lab=DISC}
-C {devices/lab_pin.sym} -880 -70 0 1 {name=l190 sig_type=std_logic lab=IDLE}
-C {sky130_fd_pr/nfet_01v8.sym} -900 150 0 0 {name=MIDN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 120 0 1 {name=l191 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} -920 150 0 0 {name=l192 sig_type=std_logic lab=CLAMP_B}
-C {devices/lab_pin.sym} -880 150 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -880 180 0 1 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -780 150 0 0 {name=MIDN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -760 120 0 1 {name=l195 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} -800 150 0 0 {name=l196 sig_type=std_logic lab=DISC}
-C {devices/lab_pin.sym} -760 150 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -760 180 0 1 {name=l198 sig_type=std_logic lab=VSS}
-T {nor2 stacks 2x width} -1000 230 0 0 0.2 0.2 {}
-T {The flag clears while the channel is idle, so a flag that no restore took up
-does not wait for the next hit, and the operating point finds the flag low.} -1300 300 0 0 0.2 0.2 {}

@@ -348,14 +348,14 @@ C {devices/lab_pin.sym} 2380 570 0 1 {name=l90 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2340 600 0 0 {name=l91 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2380 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2380 630 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {0.75 uA, as the holder tail} 2300 650 0 0 0.2 0.2 {}
+T {0.66 uA, as the holder tail} 2300 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 250 0 0 {name=MFT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 220 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2540 250 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2500 250 0 0 {name=l96 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2540 280 0 1 {name=l97 sig_type=std_logic lab=FT}
-T {tail 1.5 uA, flips in 3 ns} 2480 190 0 0 0.2 0.2 {}
-T {FT 1.05 V idle} 2560 300 0 0 0.2 0.2 {layer=8}
+T {tail 1 uA, FC crosses in 4 ns} 2480 190 0 0 0.2 0.2 {}
+T {FT 1.31 V idle} 2560 300 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 400 0 0 {name=MFA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 370 0 1 {name=l98 sig_type=std_logic lab=FT}
 C {devices/lab_pin.sym} 2540 400 0 1 {name=l99 sig_type=std_logic lab=FT}
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 2900 220 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2900 250 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2860 250 0 0 {name=l116 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2900 280 0 1 {name=l117 sig_type=std_logic lab=FS}
-T {load 0.75 uA, drawn only in an overload} 2840 190 0 0 0.2 0.2 {}
+T {load 0.6 uA, drawn only in an overload} 2840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 550 0 0 {name=MFS L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 520 0 1 {name=l118 sig_type=std_logic lab=FS}
 C {devices/lab_pin.sym} 2860 550 0 0 {name=l119 sig_type=std_logic lab=FC}
