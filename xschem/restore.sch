@@ -29,8 +29,31 @@ C {devices/opin.sym} 3900 300 0 0 {name=p8 lab=RESET}
 T {IB 1.8 uA in, OVL from the shaper, DISC, RUN and CLAMP from wilk_ctrl} -280 640 0 0 0.2 0.2 {}
 T {POR holds the hold latch clear, so RESET follows POR exactly through power-up.} -280 680 0 0 0.2 0.2 {}
 
-T {idle clear} -1300 -500 0 0 0.3 0.3 {}
-L 4 -1300 -470 -420 -470 {}
+T {inputs and idle clear} -1700 -500 0 0 0.3 0.3 {}
+L 4 -1700 -470 -420 -470 {}
+T {DISC_LOCAL = DISC through two inverters} -1700 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -100 0 0 {name=MDBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1580 -130 0 1 {name=l199 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1580 -100 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1620 -100 0 0 {name=l201 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -1580 -70 0 1 {name=l202 sig_type=std_logic lab=DISC_B}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 150 0 0 {name=MDBN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1580 120 0 1 {name=l203 sig_type=std_logic lab=DISC_B}
+C {devices/lab_pin.sym} -1620 150 0 0 {name=l204 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -1580 150 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1580 180 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1420 -100 0 0 {name=MDLP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1400 -130 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1400 -100 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1440 -100 0 0 {name=l209 sig_type=std_logic lab=DISC_B}
+C {devices/lab_pin.sym} -1400 -70 0 1 {name=l210 sig_type=std_logic lab=DISC_LOCAL}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 150 0 0 {name=MDLN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1400 120 0 1 {name=l211 sig_type=std_logic lab=DISC_LOCAL}
+C {devices/lab_pin.sym} -1440 150 0 0 {name=l212 sig_type=std_logic lab=DISC_B}
+C {devices/lab_pin.sym} -1400 150 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1400 180 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {minimum inverters, so DISC carries
+about 2 fF more than before} -1700 230 0 0 0.2 0.2 {}
 T {CLAMP_B = not CLAMP} -1300 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -100 0 0 {name=MCBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -130 0 1 {name=l175 sig_type=std_logic lab=VDD}
@@ -44,7 +67,7 @@ C {devices/lab_pin.sym} -1180 150 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1180 180 0 1 {name=l182 sig_type=std_logic lab=VSS}
 T {minimum inverter} -1280 230 0 0 0.2 0.2 {}
 
-T {IDLE = nor(CLAMP_B, DISC)} -1000 -320 0 0 0.2 0.2 {}
+T {IDLE = nor(CLAMP_B, DISC_LOCAL)} -1000 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -200 0 0 {name=MIDP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 -230 0 1 {name=l183 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -880 -200 0 1 {name=l184 sig_type=std_logic lab=VDD}
@@ -53,7 +76,7 @@ C {devices/lab_pin.sym} -880 -170 0 1 {name=l186 sig_type=std_logic lab=IDLE_S}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=MIDP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 -130 0 1 {name=l187 sig_type=std_logic lab=IDLE_S}
 C {devices/lab_pin.sym} -880 -100 0 1 {name=l188 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -920 -100 0 0 {name=l189 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -920 -100 0 0 {name=l189 sig_type=std_logic lab=DISC_LOCAL}
 C {devices/lab_pin.sym} -880 -70 0 1 {name=l190 sig_type=std_logic lab=IDLE}
 C {sky130_fd_pr/nfet_01v8.sym} -900 150 0 0 {name=MIDN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 120 0 1 {name=l191 sig_type=std_logic lab=IDLE}
@@ -62,7 +85,7 @@ C {devices/lab_pin.sym} -880 150 0 1 {name=l193 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -880 180 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -780 150 0 0 {name=MIDN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -760 120 0 1 {name=l195 sig_type=std_logic lab=IDLE}
-C {devices/lab_pin.sym} -800 150 0 0 {name=l196 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} -800 150 0 0 {name=l196 sig_type=std_logic lab=DISC_LOCAL}
 C {devices/lab_pin.sym} -760 150 0 1 {name=l197 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -760 180 0 1 {name=l198 sig_type=std_logic lab=VSS}
 T {nor2 stacks 2x width} -1000 230 0 0 0.2 0.2 {}
@@ -139,7 +162,7 @@ C {devices/lab_pin.sym} 920 150 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 180 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {minimum inverter} 820 230 0 0 0.2 0.2 {}
 
-T {START = nor(FLAG_B, RUN_B, DISC)} 1100 -420 0 0 0.2 0.2 {}
+T {START = nor(FLAG_B, RUN_B, DISC_LOCAL)} 1100 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MSTP1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l50 sig_type=std_logic lab=VDD}
@@ -153,7 +176,7 @@ C {devices/lab_pin.sym} 1220 -170 0 1 {name=l56 sig_type=std_logic lab=START_S2}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MSTP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l57 sig_type=std_logic lab=START_S2}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l59 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l59 sig_type=std_logic lab=DISC_LOCAL}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l60 sig_type=std_logic lab=START}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MSTN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l61 sig_type=std_logic lab=START}
@@ -167,7 +190,7 @@ C {devices/lab_pin.sym} 1340 150 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 180 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 150 0 0 {name=MSTN3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 120 0 1 {name=l69 sig_type=std_logic lab=START}
-C {devices/lab_pin.sym} 1420 150 0 0 {name=l70 sig_type=std_logic lab=DISC}
+C {devices/lab_pin.sym} 1420 150 0 0 {name=l70 sig_type=std_logic lab=DISC_LOCAL}
 C {devices/lab_pin.sym} 1460 150 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 180 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {nor3 stacks 3x width} 1100 230 0 0 0.2 0.2 {}
