@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================} -500 -660 0 0 0.3 0.3 {}
-T {bias.sch    bias currents, clamp references and power-on reset} -500 -630 0 0 0.3 0.3 {}
+T {bias.sch    bias currents, reference levels and power-on reset} -500 -630 0 0 0.3 0.3 {}
 T {============================================================} -500 -600 0 0 0.3 0.3 {}
 
 T {reference} -500 -540 0 0 0.3 0.3 {}

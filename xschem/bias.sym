@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 T {==============================} -80 -190 0 0 0.2 0.2 {}
-T {bias.sym    bias currents, clamp references and power-on reset} -80 -175 0 0 0.2 0.2 {}
+T {bias.sym    bias currents, reference levels and power-on reset} -80 -175 0 0 0.2 0.2 {}
 B 4 -60 -130 60 130 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=IREF dir=in}
 L 4 -80 -120 -60 -120 {}

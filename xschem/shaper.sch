@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================} -500 -1300 0 0 0.3 0.3 {}
-T {shaper.sch    CR-RC2 shaper with baseline holder and reset} -500 -1270 0 0 0.3 0.3 {}
+T {shaper.sch    CR-RC2 shaper with holder, reset and overload flag} -500 -1270 0 0 0.3 0.3 {}
 T {============================================================} -500 -1240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 1000 -1150 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 1200 -1150 0 0 {name=p7 lab=VSS}
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} 2380 220 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 250 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2340 250 0 0 {name=l88 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2380 280 0 1 {name=l89 sig_type=std_logic lab=FP}
-T {pfet diode} 2300 190 0 0 0.2 0.2 {}
+T {pfet diode, L 1 as its copies} 2300 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 600 0 0 {name=MFB L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 570 0 1 {name=l90 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2340 600 0 0 {name=l91 sig_type=std_logic lab=IB}
