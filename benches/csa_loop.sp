@@ -14,10 +14,10 @@ vdd      vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * probe at the break, FB driving and IN loaded
 * ----------------------------------------------------------------------------
-xvoltage fb_v in_v sum sum sh sh x x vdd 0 open_channel
+xvoltage fb_v in_v sum sum sh sh x x reset_v reset_v vdd 0 open_channel
 vinject  fb_v in_v dc 0 ac 1
 
-xcurrent fb_i in_i sum_i sum_i sh_i sh_i x_i x_i vdd 0 open_channel
+xcurrent fb_i in_i sum_i sum_i sh_i sh_i x_i x_i reset_i reset_i vdd 0 open_channel
 vsense   fb_i in_i dc 0
 iinject  0 in_i dc 0 ac 1
 

@@ -20,7 +20,7 @@ vdd      vdd 0 {vdd}
 * disturb the loop of the other.
 .subckt held_core SH_SOURCE X XS VDD VSS
 xdrive   iref vbl gate inj_hi inj_lo VDD VSS drive
-xbias    iref por vcl vrd ib_csa ib_sh ib_disc ib_wil ib_rc ib_ctl VDD VSS bias
+xbias    iref por vcl vrd vovl ib_csa ib_sh ib_disc ib_wil ib_rc ib_ctl ib_rst VDD VSS bias
 rload1   ib_csa VSS 60k
 rload2   ib_sh VSS 60k
 rload3   ib_disc VSS 60k

@@ -14,10 +14,10 @@ vdd      vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * probe at the break, SH driving and SENSE loaded
 * ----------------------------------------------------------------------------
-xvoltage in_v in_v sum sum sh_v sense_v x x vdd 0 open_channel
+xvoltage in_v in_v sum sum sh_v sense_v x x reset_v reset_v vdd 0 open_channel
 vinject  sh_v sense_v dc 0 ac 1
 
-xcurrent in_i in_i sum_i sum_i sh_i sense_i x_i x_i vdd 0 open_channel
+xcurrent in_i in_i sum_i sum_i sh_i sense_i x_i x_i reset_i reset_i vdd 0 open_channel
 vsense   sh_i sense_i dc 0
 iinject  0 sense_i dc 0 ac 1
 

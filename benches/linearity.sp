@@ -23,7 +23,7 @@ cout     out 0 50f
 * baseline holder's residue of the one before.
 .control
 set num_threads=1
-save v(out) v(xch.sh) v(xch.xclosed.xshaper.outa)
+save v(out) v(xch.sh) v(xch.xclosed.xshaper.outa) v(xch.xclosed.vovl)
 foreach charge 20e-15 40e-15 70e-15 100e-15 140e-15 200e-15
   alterparam charge = $charge
   reset
@@ -33,8 +33,12 @@ end
 
 * amplifier swing at 200 fC
 * The plot left after the loop is the 200 fC run. The amplifier output swings
-* further than OUT_SH and must stay above 0.25 V for its output stage.
+* further than OUT_SH and must stay above 0.25 V for its output stage, and
+* above the overload flag's level VOVL.
 meas tran amp_lowest min v(xch.xclosed.xshaper.outa) from=100n to=400n
+meas tran flag_level avg v(xch.xclosed.vovl) from=50n to=100n
+let flag_margin_mv = (amp_lowest - flag_level) * 1000
 echo "amp_low_v = $&amp_lowest"
+echo "flag_margin_mv = $&flag_margin_mv"
 .endc
 .end

@@ -14,10 +14,10 @@ vdd      vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * probe at the break, SUM driving and SUMG loaded
 * ----------------------------------------------------------------------------
-xvoltage in_v in_v sum_v sumg_v sh sh x x vdd 0 open_channel
+xvoltage in_v in_v sum_v sumg_v sh sh x x reset_v reset_v vdd 0 open_channel
 vinject  sum_v sumg_v dc 0 ac 1
 
-xcurrent in_i in_i sum_i sumg_i sh_i sh_i x_i x_i vdd 0 open_channel
+xcurrent in_i in_i sum_i sumg_i sh_i sh_i x_i x_i reset_i reset_i vdd 0 open_channel
 vsense   sum_i sumg_i dc 0
 iinject  0 sumg_i dc 0 ac 1
 

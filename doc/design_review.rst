@@ -33,6 +33,15 @@ The channel plan was reviewed by hand calculation before design work, and again 
 18 shaper amplifier driven to VSS at 200 fC             risk      2.2 mV/fC at OUT_SH, loop gain 100 down to 0.25 V     linearity, shaper_loop
 19 holder bias step dumps charge at reset release       blocking  holder bias fixed, reset transconductor cut off       startup
 20 PMOS-input CSA as an alternative                     blocking  NMOS input kept                                       noise, pulse
+21 baseline 0.2 V high for microseconds after 2 pC     blocking  overload flag arms a restore of about 300 ns          overload at corners and crossings
+22 restorer set by a level misses 5% at 2 us            blocking  flag below 0.30 V at the shaper amplifier; restore    overload, linearity (flag_margin)
+                                                                  runs once the window has closed and DISC is low
+23 fast restorer fires on the self-test's return stroke risk      restore armed only by the overload flag, which a      selftest_return
+                                                                  positive pulse never sets
+24 ENC margin bought with current uses up the power     risk      Rf against Cf and the cascode filter first, no added  power, enc_hot, enc_hot_margin,
+                                                                  current (5.65 mW at tt)                               csa_op
+26 new limits files land into LOCK FAIL                 blocking  both locked files copied unchanged in the first       signoff's lock check
+                                                                  commit of the overload work
 R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity
 R2 self-test wraps a long count or waits for ever       held      as row 14                                             logic_bench
 R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop

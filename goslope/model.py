@@ -27,10 +27,14 @@ STROBE_AT = 2.1e-6
 PULSE_WIDTH = 1e-9
 PULSE_EDGE = 0.1e-9
 
+OVERLOAD_CHARGE = 2e-12
+
 CHANNEL = "xch.xclosed"
+AMPLIFIER = f"v({CHANNEL}.xshaper.outa)"
 VECTORS = ("time", "v(vbl)", "v(thr)", "v(vdd)", "v(out)", f"v({CHANNEL}.csa_out)",
            "v(xch.sh)", f"v({CHANNEL}.disc)", f"v({CHANNEL}.integ)", f"v({CHANNEL}.run)",
-           f"v({CHANNEL}.cw)", f"v({CHANNEL}.cmp)", f"v({CHANNEL}.xinject.drive)")
+           f"v({CHANNEL}.cw)", f"v({CHANNEL}.cmp)", f"v({CHANNEL}.xinject.drive)", AMPLIFIER,
+           f"v({CHANNEL}.ovl)", "v(xch.reset)")
 
 DECK = """goslope model bench, {title}
 
@@ -73,6 +77,10 @@ vstrobe  strobe 0 pwl(0 0 {STROBE_AT} 0 {STROBE_AT + 1e-9} {{vdd}})"""
 CHECK_STIMULUS = f"""xthr     thr 0 threshold
 xtest    test_en strobe 0 test_idle
 xtube    in 0 detector q={CHECK_CHARGE} start={HIT_AT}"""
+
+OVERLOAD_STIMULUS = f"""xthr     thr 0 threshold
+xtest    test_en strobe 0 test_idle
+xtube    in 0 detector q={OVERLOAD_CHARGE} start={HIT_AT}"""
 
 DISC_STIMULUS = """xtest    test_en strobe 0 test_idle
 xtube    in 0 detector q=0 start=1u
@@ -242,6 +250,60 @@ def fit_fixed_blocks(data, disc_levels):
     }
 
 
+def fit_amplifier_share(data):
+    """OUT_SH swing per amplifier swing, as the ratio of the two pulse areas of the large hit.
+
+    The output pole keeps the area, so the ratio is the R_o and R_W divider.
+    """
+    time = data["time"]
+    chosen = (time > LARGE_AT - 10e-9) & (time < LARGE_AT + 400e-9)
+    sh = level_before(time, data["v(xch.sh)"], LARGE_AT) - data["v(xch.sh)"]
+    amplifier = level_before(time, data[AMPLIFIER], LARGE_AT) - data[AMPLIFIER]
+    area_amplifier = np.trapezoid(amplifier[chosen], time[chosen])
+    if area_amplifier <= 0:
+        raise FitError("the amplifier output does not swing for the large hit")
+    return {"A_OUT": np.trapezoid(sh[chosen], time[chosen]) / area_amplifier}
+
+
+def fit_overload(data):
+    """Limits of the CSA, the amplifier and C_W, and the restore, from one 2 pC hit."""
+    time = data["time"]
+    half = 0.5 * float(data["v(vdd)"][-1])
+    csa = data[f"v({CHANNEL}.csa_out)"]
+    amplifier = data[AMPLIFIER]
+    cw = data[f"v({CHANNEL}.cw)"]
+    sh = data["v(xch.sh)"]
+    vbl = float(np.median(data["v(vbl)"]))
+
+    lowest = int(np.argmin(amplifier))
+    flag_on = crossing(time, data[f"v({CHANNEL}.ovl)"], half, HIT_AT, rising=True)
+    reset_on = crossing(time, data["v(xch.reset)"], half, HIT_AT, rising=True)
+    reset_off = crossing(time, data["v(xch.reset)"], half, reset_on, rising=False)
+
+    # The reset slews the amplifier output first, then settles OUT_SH. The
+    # time constant comes from the settling under 20 mV, where the slew is over.
+    on = (time > reset_on) & (time < reset_off)
+    slope = np.abs(np.gradient(amplifier[on], time[on]))
+    error = np.abs(sh[on] - vbl)
+    settling = (error < 0.02) & (error > 0.0005)
+    if np.count_nonzero(settling) < 10:
+        raise FitError("OUT_SH does not settle under 20 mV while the reset is on")
+    decay = np.polyfit(time[on][settling] * 1e9, np.log(error[settling]), 1)[0]
+    if decay >= 0:
+        raise FitError("OUT_SH does not settle towards VBL while the reset is on")
+
+    return {
+        "V_CSA_MAX_V": float(np.max(csa)) - level_before(time, csa, HIT_AT),
+        "V_AMP_LOW_V": float(amplifier[lowest]),
+        "V_AMP_HIGH_V": float(np.max(amplifier[lowest:])),
+        "V_CW_MAX_V": float(np.max(cw)) - level_before(time, cw, HIT_AT, 10e-9),
+        "V_FLAG_V": float(np.interp(flag_on, time, amplifier)),
+        "T_RESTORE_NS": (reset_off - reset_on) * 1e9,
+        "TAU_RESET_NS": -1.0 / decay,
+        "SLEW_RESET_V_NS": float(np.percentile(slope, 95)) * 1e-9,
+    }
+
+
 def window_area(params, charge, step=0.05e-9):
     """Area of VBL - OUT_SH in the window, V ns, as the model's csa, shaper and disc give it."""
     time = np.arange(0.0, HIT_AT + 400e-9, step)
@@ -308,6 +370,7 @@ def main():
         fit_run = run_deck(folder, "fit", "block fits at 200 and 40 fC", FIT_STIMULUS, 2.6e-6, 0.05e-9)
         disc_run = run_deck(folder, "disc", "discriminator levels", DISC_STIMULUS, 3.1e-6, 0.5e-9)
         check_run = run_deck(folder, "check", "channel at 100 fC", CHECK_STIMULUS, 0.8e-6, 0.05e-9)
+        overload_run = run_deck(folder, "overload", "one 2 pC hit", OVERLOAD_STIMULUS, 1.6e-6, 0.05e-9)
 
         params = fit_disc_levels(disc_run)
         params.update(fit_fixed_blocks(fit_run, params))
@@ -324,6 +387,8 @@ def main():
                                  params["TAU_CSA_NS"] * 1e-9)
         params.update(fit_shaper(grid, csa_model, swing))
         params.update(fit_copy(params))
+        params.update(fit_amplifier_share(fit_run))
+        params.update(fit_overload(overload_run))
 
         # injected charge against the bench charge, through the CSA's step
         grid_t, wave_t = resample(fit_run, STROBE_AT - 100e-9, STROBE_AT + 300e-9)

@@ -12,6 +12,7 @@ module goslope_model #(
     parameter real CF_F             = 0.426e-12,  // feedback capacitor, F
     parameter real TAU_F_NS         = 3.96,       // Rf Cf, ns
     parameter real TAU_CSA_NS       = 3.96,       // loop rise, ns
+    parameter real V_CSA_MAX_V      = 0.85,       // CSA output swing at its upper limit, V
 
     // shaper and holder
     parameter real G_SHAPER         = 4.56,       // OUT_SH swing per CSA swing, V/V
@@ -19,6 +20,15 @@ module goslope_model #(
     parameter real TAU_2_NS         = 5.05,       // second pole, ns
     parameter real TAU_HOLD_NS      = 4740.0,     // baseline holder, ns
     parameter real VBL_V            = 1.0,        // baseline, V
+    parameter real A_OUT            = 0.84,       // OUT_SH swing per amplifier output swing, V/V
+    parameter real V_AMP_LOW_V      = 0.0,        // amplifier output at its lower limit, V
+    parameter real V_AMP_HIGH_V     = 1.23,       // highest amplifier output after an overload, V
+
+    // overload restore
+    parameter real V_FLAG_V         = 0.30,       // amplifier output that sets the flag, V
+    parameter real T_RESTORE_NS     = 300.0,      // reset transconductor on time, ns
+    parameter real TAU_RESET_NS     = 30.0,       // OUT_SH settling with the reset on, ns
+    parameter real SLEW_RESET_V_NS  = 0.003,      // amplifier output slew with the reset on, V/ns
 
     // disc
     parameter real THR_V            = 0.9785,     // THR pin, V
@@ -32,6 +42,7 @@ module goslope_model #(
     parameter real WINDOW_NS        = 40.6,       // integration window, ns
     parameter real K_VI_PER_NS      = 0.0348,     // C_W rise per V ns of VBL - OUT_SH, 1/ns
     parameter real V_PEDESTAL_V     = 0.0189,     // C_W lift of a window with no signal, V
+    parameter real V_CW_MAX_V       = 1.3,        // C_W above its clamp at its upper limit, V
     parameter real RUNDOWN_V_PER_NS = 0.000909,   // C_W fall in the rundown, V/ns
     parameter real V_TRIP_V         = -0.0279,    // C_W at the comparator's edge, from the clamp, V
     parameter real T_CMP_NS         = 0.39,       // comparator edge to OUT falling, ns
@@ -55,7 +66,11 @@ module goslope_model #(
 
     real  v_step;               // ideal CSA output, Q/Cf decaying with Rf Cf
     real  v_csa;                // CSA output above its idle level
-    real  s1, s2;               // shaper poles
+    real  u;                    // input network output, linear
+    real  u_last;
+    real  s1, s2;               // amplifier swing at OUT_SH scale, then the output pole
+    real  v_clip;               // CSA output at its limit
+    real  pull;                 // reset transconductor's step
     real  hold;                 // holder correction at OUT_SH
     real  i_inj;                // injection current into IN
     logic disc_level;
@@ -63,10 +78,15 @@ module goslope_model #(
     logic window;
     logic rundown;
     logic armed;
+    logic flag;                 // overload seen since the last restore
+    logic closed;               // a window has closed since the flag was set
+    logic restoring;
+    realtime restore_end;
 
     initial begin
         v_step     = 0.0;
         v_csa      = 0.0;
+        u          = 0.0;
         s1         = 0.0;
         s2         = 0.0;
         hold       = 0.0;
@@ -78,6 +98,9 @@ module goslope_model #(
         rundown    = 1'b0;
         armed      = 1'b1;
         out        = 1'b0;
+        flag       = 1'b0;
+        closed     = 1'b0;
+        restoring  = 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -97,20 +120,47 @@ module goslope_model #(
     // ------------------------------------------------------------------------
     // csa, shaper, holder, disc and C_W
     // ------------------------------------------------------------------------
-    //   dv_step/dt = i / Cf - v_step / (Rf Cf)
-    //   dv_csa/dt  = (v_step - v_csa) / tau_csa
-    //   ds1/dt     = (G v_csa - s1) / tau_1
+    //   dv_step/dt = i / Cf - min(v_step, V_csa_max) / (Rf Cf)
+    //   dv_csa/dt  = (min(v_step, V_csa_max) - v_csa) / tau_csa
+    //   du/dt      = (G v_csa - u) / tau_1
+    //   ds1/dt     = du/dt, held between the amplifier's limits, and the
+    //                charge it cannot take is lost
     //   ds2/dt     = (s1 - s2) / tau_2
     //   out_sh     = VBL - s2 + hold,   dhold/dt = (VBL - out_sh) / tau_hold
     //   dv_cw/dt   = K_VI (VBL - out_sh) in the window, -I_rd / C_W in the rundown
+    // While restoring, the reset transconductor pulls OUT_SH to VBL through s1
+    // with tau_reset, slew-limited at the amplifier output.
 
     always #(STEP_NS) begin
-        v_step = v_step + STEP_NS * ((i_in + i_inj) * NS / CF_F - v_step / TAU_F_NS);
-        v_csa  = v_csa  + STEP_NS * (v_step - v_csa) / TAU_CSA_NS;
-        s1     = s1     + STEP_NS * (G_SHAPER * v_csa - s1) / TAU_1_NS;
+        v_clip = (v_step > V_CSA_MAX_V) ? V_CSA_MAX_V : v_step;
+        v_step = v_step + STEP_NS * ((i_in + i_inj) * NS / CF_F - v_clip / TAU_F_NS);
+        v_csa  = v_csa  + STEP_NS * (v_clip - v_csa) / TAU_CSA_NS;
+        u_last = u;
+        u      = u      + STEP_NS * (G_SHAPER * v_csa - u) / TAU_1_NS;
+        s1     = s1 + (u - u_last);
+        if (restoring) begin
+            pull = STEP_NS * (s2 - hold) / TAU_RESET_NS;
+            if (pull > STEP_NS * SLEW_RESET_V_NS * A_OUT)  pull = STEP_NS * SLEW_RESET_V_NS * A_OUT;
+            if (pull < -STEP_NS * SLEW_RESET_V_NS * A_OUT) pull = -STEP_NS * SLEW_RESET_V_NS * A_OUT;
+            s1 = s1 - pull;
+        end
+        if (s1 > (VBL_V - V_AMP_LOW_V) * A_OUT)  s1 = (VBL_V - V_AMP_LOW_V) * A_OUT;
+        if (s1 < (VBL_V - V_AMP_HIGH_V) * A_OUT) s1 = (VBL_V - V_AMP_HIGH_V) * A_OUT;
         s2     = s2     + STEP_NS * (s1 - s2) / TAU_2_NS;
         out_sh = VBL_V - s2 + hold;
         hold   = hold   + STEP_NS * (VBL_V - out_sh) / TAU_HOLD_NS;
+
+        // overload flag, restore once a window has closed and DISC is low
+        if (VBL_V - s1 / A_OUT < V_FLAG_V) flag = 1'b1;
+        if (flag && closed && !disc && !restoring) begin
+            restoring   = 1'b1;
+            restore_end = $realtime + T_RESTORE_NS;
+        end
+        if (restoring && $realtime >= restore_end) begin
+            restoring = 1'b0;
+            flag      = 1'b0;
+            closed    = 1'b0;
+        end
 
         if (!disc_level && out_sh < THR_V - DISC_OFFSET_V - HYST_V / 2.0)
             disc_level = 1'b1;
@@ -119,6 +169,8 @@ module goslope_model #(
 
         if (window)
             v_cw = v_cw + STEP_NS * K_VI_PER_NS * (VBL_V - out_sh);
+        if (v_cw > V_CW_MAX_V)
+            v_cw = V_CW_MAX_V;
         else if (rundown && v_cw > V_TRIP_V)
             v_cw = v_cw - STEP_NS * RUNDOWN_V_PER_NS;
     end
@@ -135,6 +187,7 @@ module goslope_model #(
         #(T_ARM_NS) window = 1'b1;
         v_cw = v_cw + V_PEDESTAL_V;
         #(WINDOW_NS) window = 1'b0;
+        closed  = flag;
         rundown = 1'b1;
         wait (v_cw <= V_TRIP_V);
         #(T_CMP_NS);

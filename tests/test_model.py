@@ -74,3 +74,61 @@ def test_level_with_no_samples_fails():
     time = np.linspace(1e-6, 2e-6, 11)
     with pytest.raises(model.FitError):
         model.level_before(time, np.zeros_like(time), 0.5e-6)
+
+
+# ---------------------------------------------------------------- amplifier share and overload
+def share_run(ratio):
+    time = np.arange(0, 1.6e-6, 0.1e-9)
+    shape = np.clip((time - model.LARGE_AT) / 10e-9, 0, None) * np.exp(
+        -np.clip((time - model.LARGE_AT) / 10e-9, 0, None))
+    return {"time": time, model.AMPLIFIER: 1.0 - 0.5 * shape, "v(xch.sh)": 1.0 - 0.5 * ratio * shape}
+
+
+@pytest.mark.parametrize("ratio", [0.84, 0.42])
+def test_amplifier_share_recovers_its_ratio(ratio):
+    assert model.fit_amplifier_share(share_run(ratio))["A_OUT"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_amplifier_share_without_swing_fails():
+    run = share_run(0.84)
+    run[model.AMPLIFIER] = np.ones_like(run["time"])
+    with pytest.raises(model.FitError):
+        model.fit_amplifier_share(run)
+
+
+def overload_run(tau_ns=30.0, start_ns=300.0, stop_ns=600.0):
+    """A clipped amplifier, the flag at 0.3 V, and OUT_SH settling with tau while the reset is on."""
+    time = np.arange(0, 1.6e-6, 0.1e-9)
+    ns = time * 1e9
+    amplifier = np.interp(ns, [0, 100, 104, 106, 130, 140, start_ns], [1.0, 1.0, 0.3, 0.02, 0.02, 1.2, 1.2])
+    offset = np.where(ns < start_ns, 0.19, 0.19 * np.exp(-(ns - start_ns) / tau_ns))
+    sh = np.where(ns < 104, 1.0, 1.0 + offset)
+    amplifier = np.where(ns >= start_ns, 1.0 + offset, amplifier)
+    return {"time": time, "v(vbl)": np.full_like(time, 1.0), "v(vdd)": np.full_like(time, 1.8),
+            f"v({CHANNEL}.csa_out)": np.interp(ns, [0, 100, 102, 130, 140], [0.6, 0.6, 1.45, 1.45, 0.6]),
+            model.AMPLIFIER: amplifier, "v(xch.sh)": sh,
+            f"v({CHANNEL}.cw)": np.interp(ns, [0, 105, 145, 1200], [0.4, 0.4, 1.7, 0.4]),
+            f"v({CHANNEL}.ovl)": np.where((ns > 104) & (ns < 135), 1.8, 0.0),
+            "v(xch.reset)": np.where((ns > start_ns) & (ns < stop_ns), 1.8, 0.0)}
+
+
+def test_overload_fit_reads_limits_and_restore():
+    fit = model.fit_overload(overload_run())
+    assert fit["V_CSA_MAX_V"] == pytest.approx(0.85, abs=0.01)
+    assert fit["V_AMP_LOW_V"] == pytest.approx(0.02, abs=0.005)
+    assert fit["V_AMP_HIGH_V"] == pytest.approx(1.2, abs=0.01)
+    assert fit["V_CW_MAX_V"] == pytest.approx(1.3, abs=0.01)
+    assert fit["V_FLAG_V"] == pytest.approx(0.3, abs=0.01)
+    assert fit["T_RESTORE_NS"] == pytest.approx(300.0, abs=0.5)
+    assert fit["TAU_RESET_NS"] == pytest.approx(30.0, rel=0.02)
+
+
+def test_overload_fit_catches_a_doubled_time_constant():
+    assert model.fit_overload(overload_run(tau_ns=60.0))["TAU_RESET_NS"] == pytest.approx(60.0, rel=0.02)
+
+
+def test_overload_fit_without_a_restore_fails():
+    run = overload_run()
+    run["v(xch.reset)"] = np.zeros_like(run["time"])
+    with pytest.raises(model.FitError):
+        model.fit_overload(run)

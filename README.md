@@ -9,18 +9,19 @@ goslope is the drift-tube readout channel of a muon-tomography scanner chip, on 
         |            |
       20 pF       +--v--+   +--------+ OUT_SH +------+ DISC +-----------+
                   | csa |-->| shaper |---+--->| disc |----->| wilk_ctrl |--> OUT
-                  +-----+   +--------+   |    +------+      +--+-----^--+
-                                         |      THR    window  |     | CMP
-                                         +------------->+------v-----+-+
-                                                        | wilkinson    |--> rundown_cmp
- IREF --> bias --> every block                          +--------------+
+                  +-----+   +--+--^--+   |    +------+      +--+-----^--+
+                           OVL |  | RESET|      THR    window  |     | CMP
+                            +--v--+---+  +------------->+------v-----+-+
+                            | restore |<-- DISC, RUN,   | wilkinson    |--> rundown_cmp
+                            +---------+    CLAMP        +--------------+
+ IREF --> bias --> every block
 ```
 
-The channel is the subcircuit `channel` in cells/channel.spice. It instantiates the eight leaf cells of xschem/ and ties the four loop-break pins that the loop-gain benches open. The self-test logic is rtl/selftest.sv, which runs in ngspice's d_cosim in the selftest bench.
+The channel is the subcircuit `channel` in cells/channel.spice. It instantiates the nine leaf cells of xschem/ and ties the four loop-break pins that the loop-gain benches open. The self-test logic is rtl/selftest.sv, which runs in ngspice's d_cosim in the selftest bench.
 
 ## 2 Status
 
-The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other seven blocks from their schematics and the core from its extracted layout with wiring capacitance.
+The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other eight blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
 The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit fdf27e4), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
@@ -59,13 +60,14 @@ The leaf cells run at the operating points below (tt, from the block benches and
 
 | Block | Circuit | Current |
 |---|---|---|
-| csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9 kOhm, Cf 0.5 pF, RC-filtered mirror gates | about 2.4 mA (fold source 2.32 mA) |
-| shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor | 0.46 mA |
+| csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9.5 kOhm, Cf 0.473 pF, RC-filtered mirror gates, cascode gate filter 7.2 pF | about 2.4 mA (fold source 2.32 mA) |
+| shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor, overload flag comparator on the amplifier's output at VOVL | 0.46 mA |
 | disc | NMOS pair of 48 um2 devices with 750 ohm source degeneration, resistor loads, steered-current hysteresis of 3.0 mV, two gain stages | 0.16 mA |
 | wilkinson | R_W 23.3 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 in common centroid, drawn and extracted | 0.054 mA |
 | rundown_cmp | PMOS pair on C_W against VRD, 7 ns at 1 mV/ns | 0.038 mA |
 | wilk_ctrl | 40 ns window ramp at GATE 0.2 V, hit and arm latches | 0.029 mA |
-| bias | pfet mirror copies of IREF, VCL 0.40 V and VRD 0.38 V, power-on reset at 4 us | 0.079 mA |
+| bias | pfet mirror copies of IREF, VCL 0.40 V, VRD 0.38 V and VOVL 0.30 V, the restore's bias, power-on reset at 4 us | 0.079 mA |
+| restore | overload flag latch cleared while idle, a start once the window has closed and DISC is low, a 300 ns ramp that times out, and the driver of the shaper's reset transconductor | about 15 uW with the flag comparator and VOVL |
 | inject | 100 fF MIM with a CMOS driver between INJ_HI and INJ_LO | none idle |
 
 The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there, the peaking time at ff, 1.98 V, 105 C with res and cap high included (17.66 ns against 18 ns). A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma, recorded there too.
