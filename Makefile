@@ -104,7 +104,7 @@ test: netlist rtl layout pytest signoff
 # runs outside CI, recorded in doc/crossings.rst
 CROSSINGS        := cold_passives_low hot_low_supply tt_passives_high hot_passives_high
 CROSSING_BENCHES := pulse startup linearity selftest csa_op csa_loop shaper_loop holder_loop gm_loop \
-                    overload selftest_return
+                    overload selftest_return shaper_reset_loop
 
 # one job a bench, each bench over the four corners (make -j4 crossings)
 crossings: $(CROSSING_BENCHES:%=crossing-%)

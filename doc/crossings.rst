@@ -8,7 +8,7 @@ Crossings
 1 Runs
 ------
 
-The crossings that the ranges allow were run outside CI with ``make -j4 crossings``, which runs each bench of benches/crossings.toml at the four corners below, on the schematic blocks with the drawn Wilkinson core extracted. Every figure below comes from one such run on the circuits committed with this record (the shaper with its faster amplifier of design failures 21), which took 2 min 27 s on 8 cores.
+The crossings that the ranges allow were run outside CI with ``make -j4 crossings``, which runs each bench of benches/crossings.toml at the four corners below, on the schematic blocks with the drawn Wilkinson core extracted. Section 2 names the run that gave its figures.
 
 The corners are given in the table below.
 
@@ -24,26 +24,30 @@ hot_passives_high  ff      1.98    105    res and cap high
 2 Results
 ---------
 
-The table below gives the figures that the locked rows and the project's csa_op row judge, with the limit of each row.
+The table below gives the figures that the locked rows and the project's rows judge, with the limit of each row. They come from one run of ``make -j4 crossings`` on the circuits of commit 065363e (the overload restore, and the csa with Rf 9.5 kOhm, Cf 0.473 pF and CCG 7.2 pF), which took about 5.5 min on 8 cores beside a run of the model records.
 
 ================================ ========== ================= ============== ================ =================
 Figure                           Limit      cold_passives_low hot_low_supply tt_passives_high hot_passives_high
 ================================ ========== ================= ============== ================ =================
-peaking_ns                       18         11.55             15.39          16.36            17.66
-width_ns at 100 fC               100 to 300 226.0             229.0          241.8            246.0
-linearity inl_pct                2          1.15              0.33           0.19             0.17
-linearity gain_ns_per_fc         (tt only)  1.770             1.449          1.464            1.350
-linearity amp_low_v              0.25       0.369             0.450          0.463            0.473
-startup width_change_pct         5          1.37              1.36           0.93             0.92
-selftest count_diff              2          0                 1              0                0
-csa_op margin_mv                 50         65.4              117.3          145.5            71.5
-csa_loop pm_deg                  45         101.1             104.3          107.9            106.7
-shaper_loop pm_deg               45         58.8              61.8           55.5             58.9
+peaking_ns                       18         11.52             15.41          16.35            17.42
+width_ns at 100 fC               100 to 300 236.1             237.5          250.6            253.2
+linearity inl_pct                2          1.22              0.47           0.29             0.18
+linearity gain_ns_per_fc         (tt only)  1.876             1.531          1.542            1.423
+linearity amp_low_v              0.25       0.321             0.411          0.428            0.439
+linearity flag_margin_mv         50         81.7              96.7           87.0             73.4
+startup width_change_pct         5          1.45              1.23           1.07             0.92
+selftest count_diff              2          1                 1              1                1
+csa_op margin_mv                 50         67.7              119.1          147.2            71.5
+csa_loop pm_deg                  45         101.6             104.3          107.7            106.5
+shaper_loop pm_deg               45         58.7              61.7           55.4             58.8
+shaper_reset_loop pm_deg         45         58.6              61.7           55.3             58.8
 holder_loop pm_deg               45         88.2              88.0           88.4             88.2
 gm_loop pm_deg                   45         66.5              70.0           76.4             75.4
+overload width_change_pct        5          0.63              0.04           0.25             0.51
+selftest_return width_change_pct 5          0.19              0.12           0.15             0.13
 ================================ ========== ================= ============== ================ =================
 
-Every figure holds at the four crossings. The peaking time at hot_passives_high, the hot crossing that the design review flags, was 18.26 ns in an earlier run on the circuits of commit 0d0d55e, because the shaper amplifier was too slow to hold its summing node as a virtual ground. With the faster amplifier it is 17.66 ns (design failures 12 and 21). An earlier run on the circuits of commit fd76ba5 gave a linearity of 2.13% at cold_passives_low. With the redrawn core and its shorter routes it is 1.15% there, because the charge that the old RUNDOWN wiring dumped on C_W and the wiring on PG are gone (design failures 14).
+Every figure holds at the four crossings. The overload bench gave exactly one OUT pulse for the 2 pC hit at each of them, and the self-test's return stroke (236 to 257 mV above VBL) gave none. The flag level VOVL was 0.240 V at cold_passives_low and 0.366 V at hot_passives_high, where the amplifier's lowest output at 200 fC was 0.321 V and 0.439 V. The peaking time at hot_passives_high, the hot crossing that the design review flags, was 18.26 ns in an earlier run on the circuits of commit 0d0d55e, because the shaper amplifier was too slow to hold its summing node as a virtual ground, 17.66 ns with the faster amplifier (design failures 12 and 21), and is 17.42 ns now. An earlier run on the circuits of commit fd76ba5 gave a linearity of 2.13% at cold_passives_low. With the redrawn core and its shorter routes it was 1.15% there, because the charge that the old RUNDOWN wiring dumped on C_W and the wiring on PG are gone (design failures 14); with the raised Rf and the restore it is 1.22%.
 
 3 Mismatch at slow_cold
 -----------------------

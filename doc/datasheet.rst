@@ -10,7 +10,7 @@ goslope drift-tube readout channel
 
 goslope reads one drift tube of a muon-tomography scanner on SKY130 at 1.8 V. A charge-sensitive preamplifier integrates the tube current and a two-pole active shaper forms the pulse at OUT_SH, which falls from its baseline VBL by about 2.2 mV per fC. A discriminator fires when OUT_SH crosses THR, and the rising edge of OUT marks the arrival time. A Wilkinson converter then integrates the pulse on C_W during a 40 ns window and runs C_W down with a 1 uA current, so OUT stays high for the window plus a rundown time that grows by about 1.5 ns per fC. A self-test block injects a known charge through a 100 fF capacitor and counts the width of OUT in cycles of a 160 MHz clock.
 
-The channel is built from the blocks below.
+The channel is built from the nine blocks below.
 
 ::
 
@@ -24,9 +24,11 @@ The channel is built from the blocks below.
           |                         |
         20 pF                   +---v---+    +--------+ OUT_SH +------+ DISC +-----------+
                                 |  csa  |--->| shaper |---+--->| disc |----->| wilk_ctrl |--> OUT
-                                +-------+    +---^----+   |    +--^---+      +-+-----^---+
-                                                 |        |       |   window   |     | CMP
-                                                VBL       |      THR           v     |
+                                +-------+    +-+--^---+   |    +--^---+      +-+-----^---+
+                                          OVL  |  | RESET |       |   window   |     | CMP
+                                          +----v--+---+   |      THR           v     |
+                                          |  restore  |<-- DISC, RUN, CLAMP          |
+                                          +-----------+   |                          |
                                                           |              +-----------+-+
                                                           +------------->| wilkinson   |
                                                                          +------+------+
@@ -41,14 +43,17 @@ The blocks and their operating points at tt are given in the table below.
 =========== ======================================================================= ==========
 Block       Circuit                                                                 Current
 =========== ======================================================================= ==========
-csa         NMOS input of 43 mS, folded PMOS cascode, Rf 9 kOhm, Cf 0.5 pF          2.4 mA
-shaper      C1/C2 = 4.9 at a virtual ground at VBL, two 4.5 ns RC poles, holder     0.46 mA
+csa         NMOS input of 43 mS, folded PMOS cascode, Rf 9.5 kOhm, Cf 0.473 pF      2.4 mA
+shaper      C1/C2 = 4.9 at a virtual ground at VBL, two 4.5 ns RC poles, holder,    0.46 mA
+            reset transconductor, overload flag comparator at VOVL
 disc        NMOS pair with 750 ohm degeneration, steered-current hysteresis         0.16 mA
 wilkinson   R_W, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1:10      0.054 mA
             rundown mirror in common centroid (drawn and extracted)
 rundown_cmp PMOS pair on C_W against VRD                                            0.038 mA
 wilk_ctrl   40 ns window ramp at GATE 0.2 V, hit and arm latches                    0.029 mA
-bias        mirror copies of IREF, VCL, VRD, power-on reset at 4 us                 0.079 mA
+bias        mirror copies of IREF, VCL, VRD, VOVL, power-on reset at 4 us           0.079 mA
+restore     overload flag latch, 300 ns ramp, driver of the shaper's reset          about 15 uW
+            transconductor                                                          with VOVL
 inject      100 fF MIM with a CMOS driver between INJ_HI and INJ_LO                 none idle
 =========== ======================================================================= ==========
 
@@ -272,6 +277,29 @@ The shaper amplifier's lowest output at 200 fC is 0.414 V at tt, 0.463 V at slow
 .. image:: out_sh.png
 
 .. image:: width_line.png
+
+The ENC at 105 C, split by source, is given in the table below. It comes from ``make noise-split`` on commit 065363e, a run of the noise bench at tt and 105 C that keeps each device's share of the output noise (.noise with its per-device listing); goslope/noise.py sums the shares of each group and turns each into electrons with the bench's own volts per electron. The shares add in quadrature to the total.
+
+============================================= ========
+Source                                        ENC (e)
+============================================= ========
+50 ohm source                                 1110
+csa input device, thermal                     1010
+csa input device, flicker                     691
+csa input device, gate and body resistance    176
+Rf                                            762
+fold source and its degeneration              397
+rest of the csa                               407
+shaper (input pair, R1, loads, holder)        1289
+R_W                                           48
+rest of the Wilkinson core                    304
+bias                                          217
+other blocks                                  137
+bench sources                                 113
+total                                         2345
+============================================= ========
+
+The shaper's own devices give the largest share, above the 50 ohm source, so a further step of ENC lies in the shaper's input pair and R1 rather than in the csa. The attempts that brought the ENC at 105 C from 2420 e to 2345 e at tt are recorded in doc/design_failures.rst.
 
 The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.66 ns. A 100-sample offset run at slow_cold gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us and random hits up to 1 MHz) are in doc/model_records.rst.
 
