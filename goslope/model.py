@@ -295,7 +295,6 @@ def fit_overload(data):
     return {
         "V_CSA_MAX_V": float(np.max(csa)) - level_before(time, csa, HIT_AT),
         "V_AMP_LOW_V": float(amplifier[lowest]),
-        "V_AMP_HIGH_V": float(np.max(amplifier[lowest:])),
         "V_CW_MAX_V": float(np.max(cw)) - level_before(time, cw, HIT_AT, 10e-9),
         "V_FLAG_V": float(np.interp(flag_on, time, amplifier)),
         "T_RESTORE_NS": (reset_off - reset_on) * 1e9,

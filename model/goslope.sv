@@ -22,7 +22,6 @@ module goslope_model #(
     parameter real VBL_V            = 1.0,        // baseline, V
     parameter real A_OUT            = 0.84,       // OUT_SH swing per amplifier output swing, V/V
     parameter real V_AMP_LOW_V      = 0.0,        // amplifier output at its lower limit, V
-    parameter real V_AMP_HIGH_V     = 1.23,       // highest amplifier output after an overload, V
 
     // overload restore
     parameter real V_FLAG_V         = 0.30,       // amplifier output that sets the flag, V
@@ -123,7 +122,7 @@ module goslope_model #(
     //   dv_step/dt = i / Cf - min(v_step, V_csa_max) / (Rf Cf)
     //   dv_csa/dt  = (min(v_step, V_csa_max) - v_csa) / tau_csa
     //   du/dt      = (G v_csa - u) / tau_1
-    //   ds1/dt     = du/dt, held between the amplifier's limits, and the
+    //   ds1/dt     = du/dt, held at the amplifier's lower limit, and the
     //                charge it cannot take is lost
     //   ds2/dt     = (s1 - s2) / tau_2
     //   out_sh     = VBL - s2 + hold,   dhold/dt = (VBL - out_sh) / tau_hold
@@ -145,7 +144,6 @@ module goslope_model #(
             s1 = s1 - pull;
         end
         if (s1 > (VBL_V - V_AMP_LOW_V) * A_OUT)  s1 = (VBL_V - V_AMP_LOW_V) * A_OUT;
-        if (s1 < (VBL_V - V_AMP_HIGH_V) * A_OUT) s1 = (VBL_V - V_AMP_HIGH_V) * A_OUT;
         s2     = s2     + STEP_NS * (s1 - s2) / TAU_2_NS;
         out_sh = VBL_V - s2 + hold;
         hold   = hold   + STEP_NS * (VBL_V - out_sh) / TAU_HOLD_NS;

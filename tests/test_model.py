@@ -116,7 +116,6 @@ def test_overload_fit_reads_limits_and_restore():
     fit = model.fit_overload(overload_run())
     assert fit["V_CSA_MAX_V"] == pytest.approx(0.85, abs=0.01)
     assert fit["V_AMP_LOW_V"] == pytest.approx(0.02, abs=0.005)
-    assert fit["V_AMP_HIGH_V"] == pytest.approx(1.2, abs=0.01)
     assert fit["V_CW_MAX_V"] == pytest.approx(1.3, abs=0.01)
     assert fit["V_FLAG_V"] == pytest.approx(0.3, abs=0.01)
     assert fit["T_RESTORE_NS"] == pytest.approx(300.0, abs=0.5)
