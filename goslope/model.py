@@ -34,7 +34,7 @@ AMPLIFIER = f"v({CHANNEL}.xshaper.outa)"
 VECTORS = ("time", "v(vbl)", "v(thr)", "v(vdd)", "v(out)", f"v({CHANNEL}.csa_out)",
            "v(xch.sh)", f"v({CHANNEL}.disc)", f"v({CHANNEL}.integ)", f"v({CHANNEL}.run)",
            f"v({CHANNEL}.cw)", f"v({CHANNEL}.cmp)", f"v({CHANNEL}.xinject.drive)", AMPLIFIER,
-           f"v({CHANNEL}.ovl)", "v(xch.reset)")
+           f"v({CHANNEL}.ovl)", f"v({CHANNEL}.vovl)", "v(xch.reset)")
 
 DECK = """goslope model bench, {title}
 
@@ -276,7 +276,8 @@ def fit_overload(data):
     vbl = float(np.median(data["v(vbl)"]))
 
     lowest = int(np.argmin(amplifier))
-    flag_on = crossing(time, data[f"v({CHANNEL}.ovl)"], half, HIT_AT, rising=True)
+    # the flag must rise, though its level is the comparator's VOVL
+    crossing(time, data[f"v({CHANNEL}.ovl)"], half, HIT_AT, rising=True)
     reset_on = crossing(time, data["v(xch.reset)"], half, HIT_AT, rising=True)
     reset_off = crossing(time, data["v(xch.reset)"], half, reset_on, rising=False)
 
@@ -296,7 +297,7 @@ def fit_overload(data):
         "V_CSA_MAX_V": float(np.max(csa)) - level_before(time, csa, HIT_AT),
         "V_AMP_LOW_V": float(amplifier[lowest]),
         "V_CW_MAX_V": float(np.max(cw)) - level_before(time, cw, HIT_AT, 10e-9),
-        "V_FLAG_V": float(np.interp(flag_on, time, amplifier)),
+        "V_FLAG_V": level_before(time, data[f"v({CHANNEL}.vovl)"], HIT_AT),
         "T_RESTORE_NS": (reset_off - reset_on) * 1e9,
         "TAU_RESET_NS": -1.0 / decay,
         "SLEW_RESET_V_NS": float(np.percentile(slope, 95)) * 1e-9,

@@ -109,6 +109,7 @@ def overload_run(tau_ns=30.0, start_ns=300.0, stop_ns=600.0):
             model.AMPLIFIER: amplifier, "v(xch.sh)": sh,
             f"v({CHANNEL}.cw)": np.interp(ns, [0, 105, 145, 1200], [0.4, 0.4, 1.7, 0.4]),
             f"v({CHANNEL}.ovl)": np.where((ns > 104) & (ns < 135), 1.8, 0.0),
+            f"v({CHANNEL}.vovl)": np.full_like(time, 0.3),
             "v(xch.reset)": np.where((ns > start_ns) & (ns < stop_ns), 1.8, 0.0)}
 
 
