@@ -114,7 +114,7 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap hig
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit fdf27e4, whose verdict was SIGNOFF PASS. The channel rows simulate seven blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The last two rows (disc_hysteresis and csa_op) are the project's own, and enc_stretch and time_walk are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 05fc048, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
@@ -127,150 +127,186 @@ Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` o
      - Run
    * - peaking_time
      - 18 ns or less
-     - 12.85
-     - 14.15
-     - 15.62
-     - fdf27e4, schematic blocks, extracted core
+     - 12.59
+     - 13.98
+     - 15.66
+     - 05fc048, schematic blocks, extracted core
    * - enc
      - 2500 e or less
-     - 2157
-     - 2157
-     - 2420
-     - fdf27e4, schematic blocks, extracted core
+     - 2091
+     - 2091
+     - 2345
+     - 05fc048, schematic blocks, extracted core
    * - threshold_offset
      - 1.5 fC or less
-     - 0.5836
-     - 0.5836
-     - 0.5836
-     - fdf27e4, schematic blocks, extracted core
+     - 0.7141
+     - 0.7141
+     - 0.7141
+     - 05fc048, schematic blocks, extracted core
    * - linearity
      - 2 % or less
-     - 0.4159
-     - 0.6664
-     - 1.272
-     - fdf27e4, schematic blocks, extracted core
+     - 0.7184
+     - 0.7184
+     - 1.622
+     - 05fc048, schematic blocks, extracted core
    * - double_pulse
      - 5 % or less
-     - 1.032
-     - 1.032
-     - 1.15
-     - fdf27e4, schematic blocks, extracted core
+     - 0.9759
+     - 1.192
+     - 1.295
+     - 05fc048, schematic blocks, extracted core
    * - self_test
      - 2 counts or less
      - 0
      - 0
-     - 1
-     - fdf27e4, schematic blocks, extracted core
+     - 0
+     - 05fc048, schematic blocks, extracted core
    * - power
      - 6 mW or less
-     - 5.649
-     - 5.649
-     - 5.649
-     - fdf27e4, schematic blocks, extracted core
+     - 5.664
+     - 5.664
+     - 5.664
+     - 05fc048, schematic blocks, extracted core
    * - conversion_gain
      - 1.35 to 1.65 ns/fC
-     - 1.498
-     - 1.498
-     - 1.498
-     - fdf27e4, schematic blocks, extracted core
+     - 1.574
+     - 1.574
+     - 1.574
+     - 05fc048, schematic blocks, extracted core
    * - function
      - 100 to 300 ns
-     - 236.8
-     - 238.5
-     - 242.1
-     - fdf27e4, schematic blocks, extracted core
+     - 245.8
+     - 247.1
+     - 250.4
+     - 05fc048, schematic blocks, extracted core
    * - csa_stability
      - 45 deg or more
-     - 100.5
+     - 100.8
      - 106.1
-     - 107.6
-     - fdf27e4, schematic blocks, extracted core
+     - 107.4
+     - 05fc048, schematic blocks, extracted core
    * - shaper_stability
      - 45 deg or more
-     - 53.38
-     - 57.28
-     - 63.88
-     - fdf27e4, schematic blocks, extracted core
+     - 53.3
+     - 57.18
+     - 63.75
+     - 05fc048, schematic blocks, extracted core
    * - holder_stability
      - 45 deg or more
      - 87.72
      - 88.18
      - 88.59
-     - fdf27e4, schematic blocks, extracted core
+     - 05fc048, schematic blocks, extracted core
    * - gm_stability
      - 45 deg or more
      - 63.12
      - 70.54
      - 79.09
-     - fdf27e4, schematic blocks, extracted core
+     - 05fc048, schematic blocks, extracted core
    * - startup
      - 5 % or less
-     - 0.5063
-     - 1.141
-     - 2.08
-     - fdf27e4, schematic blocks, extracted core
+     - 0.5137
+     - 1.181
+     - 2.498
+     - 05fc048, schematic blocks, extracted core
    * - model_agreement
      - 3 % or less
-     - 0.3957
-     - 1.617
-     - 2.245
-     - fdf27e4, model against the schematic blocks and extracted core
+     - 0.2418
+     - 1.888
+     - 2.667
+     - 05fc048, model against the schematic blocks and extracted core
    * - logic_bench
      - 0 failures
      - 0
      - 0
      - 0
-     - fdf27e4, Icarus, around the model
+     - 05fc048, Icarus, around the model
    * - logic_reset
      - 0 outputs
      - 0
      - 0
      - 0
-     - fdf27e4, Icarus
+     - 05fc048, Icarus
    * - setup_slack
      - 0 ns or more
      - 0.5501
      - 0.5501
      - 0.5501
-     - fdf27e4, OpenROAD flow, routed
+     - 05fc048, OpenROAD flow, routed
    * - hold_slack
      - 0 ns or more
      - 0.1612
      - 0.1612
      - 0.1612
-     - fdf27e4, OpenROAD flow, routed
+     - 05fc048, OpenROAD flow, routed
    * - route_violations
      - 0 violations
      - 0
      - 0
      - 0
-     - fdf27e4, OpenROAD flow, routed
+     - 05fc048, OpenROAD flow, routed
    * - enc_stretch
      - 1500 e or less
-     - 2157
-     - 2157
-     - 2420
-     - fdf27e4, schematic blocks, extracted core
+     - 2091
+     - 2091
+     - 2345
+     - 05fc048, schematic blocks, extracted core
    * - time_walk
      - 6 ns or less
-     - 4.478
-     - 5.2
-     - 6.589
-     - fdf27e4, schematic blocks, extracted core
+     - 4.415
+     - 5.125
+     - 6.459
+     - 05fc048, schematic blocks, extracted core
    * - disc_hysteresis
      - 2 to 4 mV
-     - 2.689
-     - 3.037
-     - 3.408
-     - fdf27e4, schematic blocks, extracted core
+     - 2.695
+     - 3.039
+     - 3.409
+     - 05fc048, schematic blocks, extracted core
+   * - overload_recovery
+     - 5 % or less
+     - 0.0912
+     - 0.0912
+     - 1.255
+     - 05fc048, schematic blocks, extracted core
+   * - selftest_return
+     - 5 % or less
+     - 0.07569
+     - 0.1167
+     - 0.2112
+     - 05fc048, schematic blocks, extracted core
+   * - shaper_reset_stability
+     - 45 deg or more
+     - 53.24
+     - 57.13
+     - 63.71
+     - 05fc048, schematic blocks, extracted core
+   * - flag_margin
+     - 50 mV or more
+     - 59.33
+     - 74.12
+     - 108.9
+     - 05fc048, schematic blocks, extracted core
+   * - enc_hot
+     - 2500 e or less
+     - 2319
+     - see the corners
+     - 2439
+     - 05fc048, schematic blocks, extracted core
+   * - enc_hot_margin
+     - 2375 e or less
+     - 2345
+     - see the corners
+     - 2345
+     - 05fc048, schematic blocks, extracted core
    * - csa_op
      - 50 mV or more
      - 69.85
-     - 113.9
-     - 113.9
-     - fdf27e4, schematic blocks, extracted core
+     - 115.9
+     - 115.9
+     - 05fc048, schematic blocks, extracted core
 
-The shaper amplifier's lowest output at 200 fC is 0.414 V at tt, 0.463 V at slow_cold and 0.379 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs. ENC against temperature and the curves below come from ``make plots`` on commit fdf27e4, at tt.
+The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 05fc048, at tt.
 
 .. image:: enc_temperature.png
 
@@ -301,21 +337,34 @@ total                                         2345
 
 The shaper's own devices give the largest share, above the 50 ohm source, so a further step of ENC lies in the shaper's input pair and R1 rather than in the csa. The attempts that brought the ENC at 105 C from 2420 e to 2345 e at tt are recorded in doc/design_failures.rst.
 
-The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.66 ns. A 100-sample offset run at slow_cold gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us and random hits up to 1 MHz) are in doc/model_records.rst.
+A hit far above 200 fC drives the shaper amplifier's output to its lower rail, and the charge that C2 cannot take then is lost, so without a remedy OUT_SH would settle about 0.2 V above VBL and only the holder would remove it, over microseconds. The restore block takes the shaper's overload flag, which is set when the amplifier's output falls below VOVL. Once the window has closed and DISC is low, it runs the shaper's reset transconductor for about 300 ns (298 ns at tt), which brings OUT_SH back to VBL, and then clears the flag. A positive pulse, such as the self-test's return stroke, never sets the flag. The table below gives the overload and return-stroke benches of the same CI run. The overload bench takes a 100 fC hit 2 us after a 2 pC hit and prints its width only when the 2 pC hit gave exactly one OUT pulse. The return-stroke bench runs a whole self-test, whose stroke gives no OUT pulse, and then a 100 fC hit about 2 us after the stroke.
+
+========== ============= ============ ============ =============== ============
+Corner     Lone 100 fC   After 2 pC   Change       Stroke above    After the
+           width (ns)    (ns)         (%)          VBL (mV)        stroke (%)
+========== ============= ============ ============ =============== ============
+tt         247.1         247.4        0.09         250             0.12
+slow_cold  245.7         248.8        1.26         255             0.21
+fast_hot   250.5         249.5        0.39         231             0.08
+========== ============= ============ ============ =============== ============
+
+The shaper loop with the reset transconductor engaged keeps 53.2 degrees of phase margin at slow_cold and more at the other corners (shaper_reset_stability). The restore, the flag comparator and VOVL add about 15 uW, and the channel draws 5.664 mW at tt.
+
+The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.42 ns (run on commit 065363e). A 100-sample offset run at slow_cold, on the circuits of commit fd76ba5 before the raised Rf, gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us, the 100 fC width against its delay after a 2 pC hit, and random hits up to 1 MHz) are in doc/model_records.rst.
 
 5 Self-test
 -----------
 
 With TEST_EN high, the logic synchronises TEST_EN, clears COUNT, DONE and PASS, waits 16 cycles and raises STROBE. The injection driver then steps the top plate of C_inj from INJ_HI to INJ_LO, so about 100 fC of electrons reach IN. The logic counts the cycles while HIT is high and raises DONE when HIT falls, with PASS high when the count lies inside the window. STROBE falls 16 cycles after DONE, which injects the opposite charge and gives no hit. A count that reaches 255 saturates and never passes, and a test in which no hit begins within 255 cycles of STROBE ends with PASS low.
 
-The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit fdf27e4.
+The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 05fc048.
 
 ========== ============ ===========
 Corner     Bench count  Test count
 ========== ============ ===========
-tt         38           38
-slow_cold  42           41
-fast_hot   35           35
+tt         39           39
+slow_cold  43           43
+fast_hot   36           36
 ========== ============ ===========
 
 The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copies of the real-number model: a healthy channel, one whose rundown mirror runs at a tenth of its current, and one whose shaper passes nothing. Its 19 named checks cover the healthy test and its STROBE timing, counts at WIN_LO, WIN_HI, WIN_HI + 1 and WIN_LO - 1, a weak mirror that saturates the count and never passes, a hit outside test mode, a dead channel that ends the test with PASS low, and RST_N asserted in the middle of a test. All 19 passed in that run. The reset bench checks that no output is X or Z after reset.
@@ -323,7 +372,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit fdf27e4, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 05fc048, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 
@@ -340,9 +389,9 @@ Hold slack                0.161 ns at ff, 1.95 V, -40 C with minimum RC
 Routing violations        0 (detailed routing and antenna)
 ========================= =====================================================
 
-The other seven blocks are not drawn, so every figure of section 4 other than the core's own holds their schematics with junction areas and estimated wire loads.
+The other eight blocks are not drawn, so every figure of section 4 other than the core's own holds their schematics with junction areas and estimated wire loads.
 
 7 Open items
 ------------
 
-Every row of the specification is met at every corner where it applies, and every part of it is built. Three items stand in signoff/pending. The two stretch rows, which gate nothing, are not met: ENC is 2157 e at 27 C against 1500 e, and the time walk is 6.59 ns at slow_cold against 6 ns (section 4). The third is a find in the plan: its mismatch figure for nfet pairs (3.36 mV um) is below what the kit gave (about 5.8 mV um), so the discriminator's input devices are 48 um2 a device.
+Every row of the specification is met at every corner where it applies, and so is every row of the project. Five items stand in signoff/pending. The octal and the drawn front end are not built yet. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). The fifth is a find in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e.

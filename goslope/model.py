@@ -296,12 +296,37 @@ def fit_overload(data):
     return {
         "V_CSA_MAX_V": float(np.max(csa)) - level_before(time, csa, HIT_AT),
         "V_AMP_LOW_V": float(amplifier[lowest]),
+        "OVERSHOOT_V": float(np.max(amplifier[lowest:])) - level_before(time, amplifier, HIT_AT),
         "V_CW_MAX_V": float(np.max(cw)) - level_before(time, cw, HIT_AT, 10e-9),
         "V_FLAG_V": level_before(time, data[f"v({CHANNEL}.vovl)"], HIT_AT),
         "T_RESTORE_NS": (reset_off - reset_on) * 1e9,
         "TAU_RESET_NS": -1.0 / decay,
         "SLEW_RESET_V_NS": float(np.percentile(slope, 95)) * 1e-9,
     }
+
+
+def fit_store(params, step=0.05e-9):
+    """Charge the shaper's summing node holds while the amplifier sits at its limit.
+
+    The model keeps what C2 cannot take and gives it back as the CSA returns,
+    except what lies beyond STORED_MAX_V, which is lost. The lost part is the
+    amplifier's overshoot after the overload, so STORED_MAX_V is the model's
+    own peak excess less that overshoot, all at the OUT_SH scale.
+    """
+    time = np.arange(0.0, 300e-9, step)
+    current = detector_current(time, 10e-9, OVERLOAD_CHARGE)
+    state, clipped = 0.0, np.empty_like(time)
+    for i, amps in enumerate(current):
+        clipped[i] = min(state, params["V_CSA_MAX_V"])
+        state += step * (amps / params["CF_F"] - clipped[i] / (params["TAU_F_NS"] * 1e-9))
+    csa = integrate(step, clipped, params["TAU_CSA_NS"] * 1e-9)
+    u = integrate(step, params["G_SHAPER"] * csa, params["TAU_1_NS"] * 1e-9)
+    excess = float(np.max(u)) - (params["VBL_V"] - params["V_AMP_LOW_V"]) * params["A_OUT"]
+    stored = excess - params["OVERSHOOT_V"] * params["A_OUT"]
+    if excess <= 0 or stored <= 0:
+        raise FitError(f"the overload's excess of {excess:.3g} V leaves nothing stored "
+                       f"against an overshoot of {params['OVERSHOOT_V']:.3g} V")
+    return {"STORED_MAX_V": stored}
 
 
 def window_area(params, charge, step=0.05e-9):
@@ -338,7 +363,7 @@ def resample(data, start, stop, step=0.05e-9):
 # ---------------------------------------------------------------- model run
 def run_model(folder, params, charge):
     lines = [f"    .{name}({value:.6g})" for name, value in sorted(params.items())
-             if not name.startswith("LIFT_")]
+             if not name.startswith("LIFT_") and name != "OVERSHOOT_V"]
     with open(os.path.join(folder, "model_params.svh"), "w") as handle:
         handle.write("// written by goslope/model.py from this run's block fits\n")
         handle.write(",\n".join(lines) + "\n")
@@ -389,6 +414,7 @@ def main():
         params.update(fit_copy(params))
         params.update(fit_amplifier_share(fit_run))
         params.update(fit_overload(overload_run))
+        params.update(fit_store(params))
 
         # injected charge against the bench charge, through the CSA's step
         grid_t, wave_t = resample(fit_run, STROBE_AT - 100e-9, STROBE_AT + 300e-9)

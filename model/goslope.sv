@@ -22,6 +22,7 @@ module goslope_model #(
     parameter real VBL_V            = 1.0,        // baseline, V
     parameter real A_OUT            = 0.84,       // OUT_SH swing per amplifier output swing, V/V
     parameter real V_AMP_LOW_V      = 0.0,        // amplifier output at its lower limit, V
+    parameter real STORED_MAX_V     = 2.99,       // most the summing node holds, at OUT_SH scale, V
 
     // overload restore
     parameter real V_FLAG_V         = 0.30,       // amplifier output that sets the flag, V
@@ -68,6 +69,9 @@ module goslope_model #(
     real  u;                    // input network output, linear
     real  u_last;
     real  s1, s2;               // amplifier swing at OUT_SH scale, then the output pole
+    real  stored;               // held on the summing node while the amplifier is at its limit
+    real  s1_max;
+    real  back;                 // stored charge given back this step
     real  v_clip;               // CSA output at its limit
     real  pull;                 // reset transconductor's step
     real  hold;                 // holder correction at OUT_SH
@@ -88,6 +92,8 @@ module goslope_model #(
         u          = 0.0;
         s1         = 0.0;
         s2         = 0.0;
+        stored     = 0.0;
+        s1_max     = (VBL_V - V_AMP_LOW_V) * A_OUT;
         hold       = 0.0;
         i_inj      = 0.0;
         out_sh     = VBL_V;
@@ -122,8 +128,9 @@ module goslope_model #(
     //   dv_step/dt = i / Cf - min(v_step, V_csa_max) / (Rf Cf)
     //   dv_csa/dt  = (min(v_step, V_csa_max) - v_csa) / tau_csa
     //   du/dt      = (G v_csa - u) / tau_1
-    //   ds1/dt     = du/dt, held at the amplifier's lower limit, and the
-    //                charge it cannot take is lost
+    //   ds1/dt     = du/dt, held at the amplifier's lower limit; the summing
+    //                node holds what C2 cannot take, up to STORED_MAX_V, and
+    //                gives it back first as u falls. Beyond that it is lost.
     //   ds2/dt     = (s1 - s2) / tau_2
     //   out_sh     = VBL - s2 + hold,   dhold/dt = (VBL - out_sh) / tau_hold
     //   dv_cw/dt   = K_VI (VBL - out_sh) in the window, -I_rd / C_W in the rundown
@@ -143,7 +150,15 @@ module goslope_model #(
             if (pull < -STEP_NS * SLEW_RESET_V_NS * A_OUT) pull = -STEP_NS * SLEW_RESET_V_NS * A_OUT;
             s1 = s1 - pull;
         end
-        if (s1 > (VBL_V - V_AMP_LOW_V) * A_OUT)  s1 = (VBL_V - V_AMP_LOW_V) * A_OUT;
+        if (s1 > s1_max) begin
+            stored = stored + s1 - s1_max;
+            s1     = s1_max;
+            if (stored > STORED_MAX_V) stored = STORED_MAX_V;
+        end else if (stored > 0.0) begin
+            back   = (stored < s1_max - s1) ? stored : s1_max - s1;
+            stored = stored - back;
+            s1     = s1 + back;
+        end
         s2     = s2     + STEP_NS * (s1 - s2) / TAU_2_NS;
         out_sh = VBL_V - s2 + hold;
         hold   = hold   + STEP_NS * (VBL_V - out_sh) / TAU_HOLD_NS;

@@ -117,6 +117,7 @@ def test_overload_fit_reads_limits_and_restore():
     fit = model.fit_overload(overload_run())
     assert fit["V_CSA_MAX_V"] == pytest.approx(0.85, abs=0.01)
     assert fit["V_AMP_LOW_V"] == pytest.approx(0.02, abs=0.005)
+    assert fit["OVERSHOOT_V"] == pytest.approx(0.2, abs=0.005)
     assert fit["V_CW_MAX_V"] == pytest.approx(1.3, abs=0.01)
     assert fit["V_FLAG_V"] == pytest.approx(0.3, abs=0.01)
     assert fit["T_RESTORE_NS"] == pytest.approx(300.0, abs=0.5)
@@ -132,3 +133,20 @@ def test_overload_fit_without_a_restore_fails():
     run["v(xch.reset)"] = np.zeros_like(run["time"])
     with pytest.raises(model.FitError):
         model.fit_overload(run)
+
+
+def store_params(overshoot_v):
+    """A CSA that holds Q/Cf = 4 V, a shaper of unit gain with no lag, and an amplifier limit of 0.8 V."""
+    return {"V_CSA_MAX_V": 10.0, "CF_F": 0.5e-12, "TAU_F_NS": 1e6, "TAU_CSA_NS": 0.05,
+            "G_SHAPER": 1.0, "TAU_1_NS": 0.05, "VBL_V": 1.0, "V_AMP_LOW_V": 0.0, "A_OUT": 0.8,
+            "OVERSHOOT_V": overshoot_v}
+
+
+@pytest.mark.parametrize("overshoot, stored", [(0.25, 3.0), (1.0, 2.4)])
+def test_store_is_the_excess_less_the_overshoot(overshoot, stored):
+    assert model.fit_store(store_params(overshoot))["STORED_MAX_V"] == pytest.approx(stored, abs=0.01)
+
+
+def test_store_with_an_overshoot_beyond_the_excess_fails():
+    with pytest.raises(model.FitError):
+        model.fit_store(store_params(5.0))
