@@ -114,7 +114,7 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap hig
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 05fc048, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 43a7c5f, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
@@ -130,181 +130,181 @@ Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` o
      - 12.59
      - 13.98
      - 15.66
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - enc
      - 2500 e or less
      - 2091
      - 2091
      - 2345
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - threshold_offset
      - 1.5 fC or less
      - 0.7141
      - 0.7141
      - 0.7141
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - linearity
      - 2 % or less
      - 0.7184
      - 0.7184
      - 1.622
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - double_pulse
      - 5 % or less
      - 0.9759
      - 1.192
      - 1.295
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - self_test
      - 2 counts or less
      - 0
      - 0
      - 0
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - power
      - 6 mW or less
      - 5.664
      - 5.664
      - 5.664
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - conversion_gain
      - 1.35 to 1.65 ns/fC
      - 1.574
      - 1.574
      - 1.574
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - function
      - 100 to 300 ns
      - 245.8
      - 247.1
      - 250.4
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - csa_stability
      - 45 deg or more
      - 100.8
      - 106.1
      - 107.4
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - shaper_stability
      - 45 deg or more
      - 53.3
      - 57.18
      - 63.75
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - holder_stability
      - 45 deg or more
      - 87.72
      - 88.18
      - 88.59
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - gm_stability
      - 45 deg or more
      - 63.12
      - 70.54
      - 79.09
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - startup
      - 5 % or less
      - 0.5137
      - 1.181
      - 2.498
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - model_agreement
      - 3 % or less
      - 0.2418
      - 1.888
      - 2.667
-     - 05fc048, model against the schematic blocks and extracted core
+     - 43a7c5f, model against the schematic blocks and extracted core
    * - logic_bench
      - 0 failures
      - 0
      - 0
      - 0
-     - 05fc048, Icarus, around the model
+     - 43a7c5f, Icarus, around the model
    * - logic_reset
      - 0 outputs
      - 0
      - 0
      - 0
-     - 05fc048, Icarus
+     - 43a7c5f, Icarus
    * - setup_slack
      - 0 ns or more
      - 0.5501
      - 0.5501
      - 0.5501
-     - 05fc048, OpenROAD flow, routed
+     - 43a7c5f, OpenROAD flow, routed
    * - hold_slack
      - 0 ns or more
      - 0.1612
      - 0.1612
      - 0.1612
-     - 05fc048, OpenROAD flow, routed
+     - 43a7c5f, OpenROAD flow, routed
    * - route_violations
      - 0 violations
      - 0
      - 0
      - 0
-     - 05fc048, OpenROAD flow, routed
+     - 43a7c5f, OpenROAD flow, routed
    * - enc_stretch
      - 1500 e or less
      - 2091
      - 2091
      - 2345
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - time_walk
      - 6 ns or less
      - 4.415
      - 5.125
      - 6.459
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - disc_hysteresis
      - 2 to 4 mV
      - 2.695
      - 3.039
      - 3.409
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - overload_recovery
      - 5 % or less
      - 0.0912
      - 0.0912
      - 1.255
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - selftest_return
      - 5 % or less
      - 0.07569
      - 0.1167
      - 0.2112
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - shaper_reset_stability
      - 45 deg or more
      - 53.24
      - 57.13
      - 63.71
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - flag_margin
      - 50 mV or more
      - 59.33
      - 74.12
      - 108.9
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - enc_hot
      - 2500 e or less
      - 2319
      - see the corners
      - 2439
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - enc_hot_margin
      - 2375 e or less
      - 2345
      - see the corners
      - 2345
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
    * - csa_op
      - 50 mV or more
      - 69.85
      - 115.9
      - 115.9
-     - 05fc048, schematic blocks, extracted core
+     - 43a7c5f, schematic blocks, extracted core
 
 The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 05fc048, at tt.
 
@@ -357,7 +357,7 @@ The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105
 
 With TEST_EN high, the logic synchronises TEST_EN, clears COUNT, DONE and PASS, waits 16 cycles and raises STROBE. The injection driver then steps the top plate of C_inj from INJ_HI to INJ_LO, so about 100 fC of electrons reach IN. The logic counts the cycles while HIT is high and raises DONE when HIT falls, with PASS high when the count lies inside the window. STROBE falls 16 cycles after DONE, which injects the opposite charge and gives no hit. A count that reaches 255 saturates and never passes, and a test in which no hit begins within 255 cycles of STROBE ends with PASS low.
 
-The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 05fc048.
+The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 43a7c5f.
 
 ========== ============ ===========
 Corner     Bench count  Test count
@@ -372,7 +372,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 05fc048, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 43a7c5f, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 

@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25, on the octal's threshold DAC, is taken up with the octal and is not in the table yet. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml, on a clean clone of commit 05fc048, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.50%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.62% and 1.30% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.26% and 0.21% worst, and at least 59 mV), and by the same benches at the crossings (0.63% worst). Row 24 is covered by the power row (5.664 mW), the enc_hot row (2439 e worst, fast_hot) and csa_op, and row 26 by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.42 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25, on the octal's threshold DAC, is taken up with the octal and is not in the table yet. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml, on a clean clone of commit 43a7c5f, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.50%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.62% and 1.30% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.26% and 0.21% worst, and at least 59 mV), and by the same benches at the crossings (0.63% worst). Row 24 is covered by the power row (5.664 mW), the enc_hot row (2439 e worst, fast_hot) and csa_op, and row 26 by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.42 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
 
 == ==================================================== ========= ===================================================== ===============================
 #  Failing case                                         Severity  Fix                                                   Covered by

@@ -23,42 +23,42 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other eight blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 05fc048), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 43a7c5f), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| peaking_time | 18 ns or less | 13.98 | 15.66 | 12.59 | 05fc048, schematic blocks, extracted core |
-| enc | 2500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| threshold_offset | 1.5 fC or less | 0.7141 (sigma of 30 samples) | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| linearity | 2 % or less | 0.7184 | 0.7305 | 1.622 | 05fc048, schematic blocks, extracted core |
-| double_pulse | 5 % or less | 1.192 | 1.295 | 0.9759 | 05fc048, schematic blocks, extracted core |
-| self_test | 2 counts or less | 0 | 0 | 0 | 05fc048, schematic blocks, extracted core |
-| power | 6 mW or less | 5.664 | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| conversion_gain | 1.35 to 1.65 ns/fC | 1.574 | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| function | 100 to 300 ns | 247.1 | 245.8 | 250.4 | 05fc048, schematic blocks, extracted core |
-| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 05fc048, schematic blocks, extracted core |
-| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 05fc048, schematic blocks, extracted core |
-| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | 05fc048, schematic blocks, extracted core |
-| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 05fc048, schematic blocks, extracted core |
-| startup | 5 % or less | 1.181 | 2.498 | 0.5137 | 05fc048, schematic blocks, extracted core |
-| model_agreement | 3 % or less | 1.888 | 0.2418 | 2.667 | 05fc048, model against the schematic blocks and extracted core |
-| logic_bench | 0 failures | 0 | n/a | n/a | 05fc048, Icarus, around the model |
-| logic_reset | 0 outputs | 0 | n/a | n/a | 05fc048, Icarus |
-| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 05fc048, OpenROAD flow, routed |
-| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 05fc048, OpenROAD flow, routed |
-| route_violations | 0 violations | 0 | n/a | n/a | 05fc048, OpenROAD flow, routed |
-| enc_stretch | 1500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| time_walk | 6 ns or less | 5.125 | 6.459 | 4.415 | 05fc048, schematic blocks, extracted core |
-| disc_hysteresis | 2 to 4 mV | 3.039 | 2.695 | 3.409 | 05fc048, schematic blocks, extracted core |
-| overload_recovery | 5 % or less | 0.0912 | 1.255 | 0.3867 | 05fc048, schematic blocks, extracted core |
-| selftest_return | 5 % or less | 0.1167 | 0.2112 | 0.07569 | 05fc048, schematic blocks, extracted core |
-| shaper_reset_stability | 45 deg or more | 57.13 | 53.24 | 63.71 | 05fc048, schematic blocks, extracted core |
-| flag_margin | 50 mV or more | 74.12 | 108.9 | 59.33 | 05fc048, schematic blocks, extracted core |
-| enc_hot | 2500 e or less | 2345 (temp=105) | 2319 (temp=105) | 2439 (temp=105) | 05fc048, schematic blocks, extracted core |
-| enc_hot_margin | 2375 e or less | 2345 (temp=105) | n/a | n/a | 05fc048, schematic blocks, extracted core |
-| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 05fc048, schematic blocks, extracted core |
+| peaking_time | 18 ns or less | 13.98 | 15.66 | 12.59 | 43a7c5f, schematic blocks, extracted core |
+| enc | 2500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.7141 (sigma of 30 samples) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.7184 | 0.7305 | 1.622 | 43a7c5f, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.192 | 1.295 | 0.9759 | 43a7c5f, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 0 | 0 | 43a7c5f, schematic blocks, extracted core |
+| power | 6 mW or less | 5.664 | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.574 | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| function | 100 to 300 ns | 247.1 | 245.8 | 250.4 | 43a7c5f, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 43a7c5f, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 43a7c5f, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | 43a7c5f, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 43a7c5f, schematic blocks, extracted core |
+| startup | 5 % or less | 1.181 | 2.498 | 0.5137 | 43a7c5f, schematic blocks, extracted core |
+| model_agreement | 3 % or less | 1.888 | 0.2418 | 2.667 | 43a7c5f, model against the schematic blocks and extracted core |
+| logic_bench | 0 failures | 0 | n/a | n/a | 43a7c5f, Icarus, around the model |
+| logic_reset | 0 outputs | 0 | n/a | n/a | 43a7c5f, Icarus |
+| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
+| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
+| route_violations | 0 violations | 0 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
+| enc_stretch | 1500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.125 | 6.459 | 4.415 | 43a7c5f, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.039 | 2.695 | 3.409 | 43a7c5f, schematic blocks, extracted core |
+| overload_recovery | 5 % or less | 0.0912 | 1.255 | 0.3867 | 43a7c5f, schematic blocks, extracted core |
+| selftest_return | 5 % or less | 0.1167 | 0.2112 | 0.07569 | 43a7c5f, schematic blocks, extracted core |
+| shaper_reset_stability | 45 deg or more | 57.13 | 53.24 | 63.71 | 43a7c5f, schematic blocks, extracted core |
+| flag_margin | 50 mV or more | 74.12 | 108.9 | 59.33 | 43a7c5f, schematic blocks, extracted core |
+| enc_hot | 2500 e or less | 2345 (temp=105) | 2319 (temp=105) | 2439 (temp=105) | 43a7c5f, schematic blocks, extracted core |
+| enc_hot_margin | 2375 e or less | 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 43a7c5f, schematic blocks, extracted core |
 
-The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 7 min 52 s on 8 cores, while two runs outside CI (the model records and the datasheet's curves) shared the machine.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 7 min 9 s on 8 cores, while a run of the model records outside CI shared the machine.
 
 The stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.46 ns). Both stand in signoff/pending with their best figures, beside a find in the plan's noise budget for the shaper and the two parts not built yet (the octal and the drawn front end). The stretch row enc_hot_margin (2375 e at tt, 105 C) is met with 2345 e. A 2 pC hit is recovered from by the restore block (overload_recovery, 1.26% worst at slow_cold), and the ENC split by source at 105 C is in the datasheet. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
 
