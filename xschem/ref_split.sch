@@ -29,9 +29,9 @@ T {IREF 10 uA in, each output 10 uA out, supply 100 uA} -480 40 0 0 0.2 0.2 {}
 N -500 -400 2400 -400 {lab=VDD}
 N -500 500 2400 500 {lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MRB W=80 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MRB W=100 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRA W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRA W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N -500 0 140 0 {lab=IREF}
 N 20 0 20 70 {lab=IREF}
@@ -43,15 +43,15 @@ N 20 280 20 500 {lab=VSS}
 C {devices/lab_wire.sym} 20 180 0 1 {name=w1 sig_type=std_logic lab=XREF}
 T {self-cascoded diode, MRB at
 40 times the W/L of MRA,
-L 4 for output resistance} -320 140 0 0 0.2 0.2 {}
-T {128 um2, its error is
+L 5 for output resistance} -320 140 0 0 0.2 0.2 {}
+T {200 um2, its error is
 common to every copy} -260 280 0 0 0.2 0.2 {}
 T {IREF 0.95 V} 30 10 0 0 0.2 0.2 {layer=8}
 T {XREF 0.31 V} 30 190 0 0 0.2 0.2 {layer=8}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MMB W=80 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MMB W=100 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MMA W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MMA W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l4 sig_type=std_logic lab=VSS}
 N 140 0 140 250 {lab=IREF}
 N 140 100 180 100 {lab=IREF}
@@ -60,10 +60,10 @@ N 220 130 220 220 {lab=XMIR}
 N 220 280 220 500 {lab=VSS}
 C {devices/lab_wire.sym} 220 180 0 1 {name=w2 sig_type=std_logic lab=XMIR}
 T {as MRB and MRA, MMB keeps
-XMIR on XREF with 40 mV to
+XMIR on XREF with 36 mV to
 spare at slow_cold (PBIAS 0.35 V)} 240 40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPR W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPR W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -170 0 0 {name=MCR W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l6 sig_type=std_logic lab=VDD}
@@ -76,13 +76,14 @@ N 100 -300 100 -60 {lab=PBIAS}
 N 100 -60 220 -60 {lab=PBIAS}
 C {devices/lab_wire.sym} 220 -240 0 1 {name=w3 sig_type=std_logic lab=YREF}
 C {devices/lab_wire.sym} 160 -60 0 0 {name=w4 sig_type=std_logic lab=PBIAS}
-T {576 um2 for 0.45% a copy,
-PBIAS settles in 2.7 us} -140 -370 0 0 0.2 0.2 {}
+T {1600 um2 for 0.16% a copy and
+0.23% common in 30 samples, IREF0
+within 1% 7.8 us after power-up} -140 -380 0 0 0.2 0.2 {}
 T {cascode gate on VSS in weak
 inversion, so MPR and every copy
 see YREF on their drains, with
 0.23 V to the load at fast_hot} -230 -240 0 0 0.2 0.2 {}
-T {PBIAS 0.64 V} 230 0 0 0 0.2 0.2 {layer=8}
+T {PBIAS 0.63 V} 230 0 0 0 0.2 0.2 {layer=8}
 T {YREF 1.14 V} 230 -250 0 0 0.2 0.2 {layer=8}
 
 N 220 -60 300 -60 {lab=PBIAS}
@@ -90,7 +91,7 @@ C {devices/capa.sym} 300 -30 0 0 {name=C1 m=1 value=20f}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {wire load} 310 -110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP0 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP0 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -170 0 0 {name=MC0 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -103,7 +104,7 @@ N 520 -140 520 -60 {lab=IREF0}
 T {copy of MPR and MCR
 into channel 0} 540 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP1 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP1 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l15 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -170 0 0 {name=MC1 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -115,7 +116,7 @@ N 720 -270 720 -200 {lab=#net2}
 N 720 -140 720 -60 {lab=IREF1}
 T {channel 1} 740 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP2 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP2 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l20 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -170 0 0 {name=MC2 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -127,7 +128,7 @@ N 920 -270 920 -200 {lab=#net3}
 N 920 -140 920 -60 {lab=IREF2}
 T {channel 2} 940 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP3 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP3 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l25 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -170 0 0 {name=MC3 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -139,7 +140,7 @@ N 1120 -270 1120 -200 {lab=#net4}
 N 1120 -140 1120 -60 {lab=IREF3}
 T {channel 3} 1140 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MP4 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MP4 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l30 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -170 0 0 {name=MC4 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -151,7 +152,7 @@ N 1320 -270 1320 -200 {lab=#net5}
 N 1320 -140 1320 -60 {lab=IREF4}
 T {channel 4} 1340 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MP5 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=MP5 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l35 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -170 0 0 {name=MC5 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -163,7 +164,7 @@ N 1520 -270 1520 -200 {lab=#net6}
 N 1520 -140 1520 -60 {lab=IREF5}
 T {channel 5} 1540 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=MP6 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=MP6 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l40 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -170 0 0 {name=MC6 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -175,7 +176,7 @@ N 1720 -270 1720 -200 {lab=#net7}
 N 1720 -140 1720 -60 {lab=IREF6}
 T {channel 6} 1740 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MP7 W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MP7 W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l45 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1920 -300 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -170 0 0 {name=MC7 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -187,7 +188,7 @@ N 1920 -270 1920 -200 {lab=#net8}
 N 1920 -140 1920 -60 {lab=IREF7}
 T {channel 7} 1940 -30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MPD W=96 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MPD W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l50 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -170 0 0 {name=MCD W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
