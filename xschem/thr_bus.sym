@@ -13,9 +13,6 @@ B 4 -60 -170 60 170 {}
 B 5 -82.5 -162.5 -77.5 -157.5 {name=BUS dir=in}
 L 4 -80 -160 -60 -160 {}
 T {BUS} -57 -166 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
-L 4 -80 160 -60 160 {}
-T {VSS} -57 154 0 0 0.15 0.15 {}
 B 5 77.5 -162.5 82.5 -157.5 {name=THR0 dir=out}
 L 4 80 -160 60 -160 {}
 T {THR0} 25 -166 0 0 0.15 0.15 {}
@@ -40,27 +37,6 @@ T {THR6} 25 -46 0 0 0.15 0.15 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=THR7 dir=out}
 L 4 80 -20 60 -20 {}
 T {THR7} 25 -26 0 0 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=VSS0 dir=inout}
-L 4 80 20 60 20 {}
-T {VSS0} 25 14 0 0 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=VSS1 dir=inout}
-L 4 80 40 60 40 {}
-T {VSS1} 25 34 0 0 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=VSS2 dir=inout}
-L 4 80 60 60 60 {}
-T {VSS2} 25 54 0 0 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=VSS3 dir=inout}
-L 4 80 80 60 80 {}
-T {VSS3} 25 74 0 0 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=VSS4 dir=inout}
-L 4 80 100 60 100 {}
-T {VSS4} 25 94 0 0 0.15 0.15 {}
-B 5 77.5 117.5 82.5 122.5 {name=VSS5 dir=inout}
-L 4 80 120 60 120 {}
-T {VSS5} 25 114 0 0 0.15 0.15 {}
-B 5 77.5 137.5 82.5 142.5 {name=VSS6 dir=inout}
-L 4 80 140 60 140 {}
-T {VSS6} 25 134 0 0 0.15 0.15 {}
-B 5 77.5 157.5 82.5 162.5 {name=VSS7 dir=inout}
-L 4 80 160 60 160 {}
-T {VSS7} 25 154 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
+L 4 -80 160 -60 160 {}
+T {VSS} -57 154 0 0 0.15 0.15 {}
