@@ -102,10 +102,14 @@ else
   echo "error: only $&compared copies were compared"
 end
 
-* start-up from every node at VSS, with VDDR and IREF on at once
+* start-up from every node at VSS, with VDDR and IREF on at once, IREF0
+* judged against its own level so that a sample's mismatch is not counted
+let copy0 = i(vsense0)
+let final0 = copy0[at_channel]
+set final_copy = "$&final0"
 alter vload dc = $channel_level
 tran 10n 20u uic
-let copy = i(vsense0) / 10u
+let copy = i(vsense0) / $final_copy
 let points = length(copy)
 let settled = 0
 let k = 0

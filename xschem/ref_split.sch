@@ -31,7 +31,7 @@ N -500 500 2400 500 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MRB W=100 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRA W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MRA W=20 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N -500 0 140 0 {lab=IREF}
 N 20 0 20 70 {lab=IREF}
@@ -42,16 +42,16 @@ N 20 130 20 220 {lab=XREF}
 N 20 280 20 500 {lab=VSS}
 C {devices/lab_wire.sym} 20 180 0 1 {name=w1 sig_type=std_logic lab=XREF}
 T {self-cascoded diode, MRB at
-40 times the W/L of MRA,
+20 times the W/L of MRA,
 L 5 for output resistance} -320 140 0 0 0.2 0.2 {}
-T {200 um2, its error is
+T {400 um2, its error is
 common to every copy} -260 280 0 0 0.2 0.2 {}
-T {IREF 0.95 V} 30 10 0 0 0.2 0.2 {layer=8}
-T {XREF 0.31 V} 30 190 0 0 0.2 0.2 {layer=8}
+T {IREF 0.83 V} 30 10 0 0 0.2 0.2 {layer=8}
+T {XREF 0.21 V} 30 190 0 0 0.2 0.2 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MMB W=100 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MMA W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MMA W=20 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 250 0 1 {name=l4 sig_type=std_logic lab=VSS}
 N 140 0 140 250 {lab=IREF}
 N 140 100 180 100 {lab=IREF}
@@ -60,7 +60,7 @@ N 220 130 220 220 {lab=XMIR}
 N 220 280 220 500 {lab=VSS}
 C {devices/lab_wire.sym} 220 180 0 1 {name=w2 sig_type=std_logic lab=XMIR}
 T {as MRB and MRA, MMB keeps
-XMIR on XREF with 36 mV to
+XMIR on XREF with 120 mV to
 spare at slow_cold (PBIAS 0.35 V)} 240 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPR W=160 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
