@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON   ?= python3
 CONFIG   := signoff/goslope.toml
 
-BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject restore ref_split thr_bus
+BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject restore ref_split thr_bus thr_dac
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold noise-split clean
@@ -98,6 +98,7 @@ pytest: deps
 signoff: deps netlist rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/wilkinson.toml
+	signoff run signoff/octal.toml
 
 test: netlist rtl layout pytest signoff
 

@@ -25,7 +25,7 @@ cout     out 0 50f
 set num_threads=1
 
 * saved vectors
-save v(xch.xclosed.csa_out)
+save v(xch.csa_out)
 save @m.xch.xclosed.xcsa.xm1.msky130_fd_pr__nfet_01v8[vds]
 save @m.xch.xclosed.xcsa.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xch.xclosed.xcsa.xmf.msky130_fd_pr__pfet_01v8[vds]
@@ -65,7 +65,7 @@ let margin_mpr = 1000 * (abs(@m.xch.xclosed.xcsa.xmpr.msky130_fd_pr__pfet_01v8[v
 let margin_mnc = 1000 * (abs(@m.xch.xclosed.xcsa.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xclosed.xcsa.xmnc.msky130_fd_pr__nfet_01v8[vdsat]))
 
 * idle sample and peak sample
-let out = v(xch.xclosed.csa_out)
+let out = v(xch.csa_out)
 let idle = 0
 let peak = 0
 let k = 0

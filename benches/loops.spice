@@ -16,6 +16,6 @@ xthr     thr VSS threshold
 xtest    test_en strobe VSS test_idle
 xtube    IN VSS detector q=0
 xch      IN out iref vbl thr gate inj_hi inj_lo test_en strobe VDD VSS
-+        FB SUM SUMG SH SENSE X XS RESET RESETS channel_open
++        FB SUM SUMG SH SENSE X XS RESET RESETS csa_out channel_open
 cout     out VSS 50f
 .ends open_channel

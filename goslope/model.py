@@ -31,7 +31,7 @@ OVERLOAD_CHARGE = 2e-12
 
 CHANNEL = "xch.xclosed"
 AMPLIFIER = f"v({CHANNEL}.xshaper.outa)"
-VECTORS = ("time", "v(vbl)", "v(thr)", "v(vdd)", "v(out)", f"v({CHANNEL}.csa_out)",
+VECTORS = ("time", "v(vbl)", "v(thr)", "v(vdd)", "v(out)", "v(xch.csa_out)",
            "v(xch.sh)", f"v({CHANNEL}.disc)", f"v({CHANNEL}.integ)", f"v({CHANNEL}.run)",
            f"v({CHANNEL}.cw)", f"v({CHANNEL}.cmp)", f"v({CHANNEL}.xinject.drive)", AMPLIFIER,
            f"v({CHANNEL}.ovl)", f"v({CHANNEL}.vovl)", "v(xch.reset)")
@@ -269,7 +269,7 @@ def fit_overload(data):
     """Limits of the CSA, the amplifier and C_W, and the restore, from one 2 pC hit."""
     time = data["time"]
     half = 0.5 * float(data["v(vdd)"][-1])
-    csa = data[f"v({CHANNEL}.csa_out)"]
+    csa = data["v(xch.csa_out)"]
     amplifier = data[AMPLIFIER]
     cw = data[f"v({CHANNEL}.cw)"]
     sh = data["v(xch.sh)"]
@@ -400,7 +400,7 @@ def main():
         params = fit_disc_levels(disc_run)
         params.update(fit_fixed_blocks(fit_run, params))
         grid, wave = resample(fit_run, LARGE_AT - 50e-9, LARGE_AT + 0.95e-6)
-        csa = wave[f"v({CHANNEL}.csa_out)"]
+        csa = wave["v(xch.csa_out)"]
         csa = csa - level_before(grid, csa, LARGE_AT, 40e-9)
         current = detector_current(grid, LARGE_AT, FIT_CHARGE)
         near = grid < LARGE_AT + 500e-9
@@ -418,7 +418,7 @@ def main():
 
         # injected charge against the bench charge, through the CSA's step
         grid_t, wave_t = resample(fit_run, STROBE_AT - 100e-9, STROBE_AT + 300e-9)
-        csa_t = wave_t[f"v({CHANNEL}.csa_out)"]
+        csa_t = wave_t["v(xch.csa_out)"]
         test_peak = np.max(csa_t) - level_before(grid_t, csa_t, STROBE_AT, 40e-9)
         bench_peak = np.max(csa)
         params["C_INJ_F"] = FIT_CHARGE * test_peak / bench_peak / params["STEP_V"]

@@ -8,6 +8,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from goslope import pulse, raw
 
 CHARGE_FILE = re.compile(r"linearity_([0-9.eE+-]+)\.raw$")
@@ -89,6 +91,61 @@ def return_stroke_figures(folder, threshold, test_start, hit):
             "width_change_pct": pulse.change_percent(alone, after)}
 
 
+CHANNELS = range(8)
+
+
+def octal_pulse_figures(folder):
+    """A width for every channel, and none unless all eight fired exactly once."""
+    outputs = [f"v(out{k})" for k in CHANNELS]
+    data = load(folder, "octal_pulse.raw", ("time", "v(vdd)") + tuple(outputs))
+    threshold = half_supply(data)
+    widths = []
+    for k, name in enumerate(outputs):
+        try:
+            widths.append(pulse.single_width(data["time"], data[name], threshold))
+        except pulse.MeasureError as error:
+            raise pulse.MeasureError(f"channel {k}: {error}") from error
+    figures = [("width_ns", width * 1e9) for width in widths]
+    figures += [(f"width_{k}_ns", width * 1e9) for k, width in enumerate(widths)]
+    return figures
+
+
+def crosstalk_figures(folder, hit, victim=3, span=1.2e-6):
+    """Largest OUT_SH excursion of an idle channel, either sign, over the hit channel's swing."""
+    outputs = [f"v(out{k})" for k in CHANNELS]
+    shaped = [f"v(xboard.xoct.xch{k}.sh)" for k in CHANNELS]
+    data = load(folder, "crosstalk.raw", ("time", "v(vdd)") + tuple(outputs) + tuple(shaped))
+    time = data["time"]
+    threshold = half_supply(data)
+    before = (time > hit - 100e-9) & (time < hit)
+    after = (time >= hit) & (time < hit + span)
+    if not before.any() or not after.any():
+        raise pulse.MeasureError("the run does not cover the hit")
+
+    def excursion(k):
+        wave = data[shaped[k]]
+        return float(np.max(np.abs(wave[after] - np.mean(wave[before]))))
+
+    pulse.single_width(time, data[outputs[victim]], threshold)
+    for k in CHANNELS:
+        if k != victim:
+            rising, _, starts_high = pulse.edges(time, data[outputs[k]], threshold)
+            if rising.size or starts_high:
+                raise pulse.MeasureError(f"idle channel {k} fired")
+    swing = excursion(victim)
+    if swing <= 0:
+        raise pulse.MeasureError(f"channel {victim} does not swing")
+    figures = [("swing_mv", swing * 1e3)]
+    shares = []
+    for k in CHANNELS:
+        if k != victim:
+            shares.append(excursion(k) / swing * 100)
+            figures.append((f"excursion_{k}_mv", excursion(k) * 1e3))
+            figures.append((f"excursion_{k}_pct", shares[-1]))
+    figures.append(("crosstalk_pct", max(shares)))
+    return figures
+
+
 def selftest_figures(folder):
     data = load(folder, "selftest.raw", ("time", "v(clk)", "v(out)", "v(done)", "v(pass)", "v(vdd)")
                 + COUNT_BITS)
@@ -110,7 +167,7 @@ def selftest_figures(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bench figures from raw files")
     parser.add_argument("bench", choices=("pulse", "linearity", "double", "startup", "selftest",
-                                                 "overload", "selftest_return"))
+                                                 "overload", "selftest_return", "octal_pulse", "crosstalk"))
     parser.add_argument("--start", type=float, default=100e-9, help="hit time in s")
     parser.add_argument("--after", type=float, default=None, help="ignore edges before this time in s")
     parser.add_argument("--threshold", type=float, default=0.9, help="logic threshold in V")
@@ -143,13 +200,17 @@ def main(argv=None):
             figures = overload_figures(folder, options.threshold, options.hit)
         elif options.bench == "selftest_return":
             figures = return_stroke_figures(folder, options.threshold, options.test_start, options.hit)
+        elif options.bench == "octal_pulse":
+            figures = octal_pulse_figures(folder)
+        elif options.bench == "crosstalk":
+            figures = crosstalk_figures(folder, options.hit)
         else:
             figures = selftest_figures(folder)
     except (pulse.MeasureError, raw.RawError, OSError) as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in (figures.items() if isinstance(figures, dict) else figures):
         print(f"{name} = {value:.6g}")
     return 0
 

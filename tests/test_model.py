@@ -105,7 +105,7 @@ def overload_run(tau_ns=30.0, start_ns=300.0, stop_ns=600.0):
     sh = np.where(ns < 104, 1.0, 1.0 + offset)
     amplifier = np.where(ns >= start_ns, 1.0 + offset, amplifier)
     return {"time": time, "v(vbl)": np.full_like(time, 1.0), "v(vdd)": np.full_like(time, 1.8),
-            f"v({CHANNEL}.csa_out)": np.interp(ns, [0, 100, 102, 130, 140], [0.6, 0.6, 1.45, 1.45, 0.6]),
+            "v(xch.csa_out)": np.interp(ns, [0, 100, 102, 130, 140], [0.6, 0.6, 1.45, 1.45, 0.6]),
             model.AMPLIFIER: amplifier, "v(xch.sh)": sh,
             f"v({CHANNEL}.cw)": np.interp(ns, [0, 105, 145, 1200], [0.4, 0.4, 1.7, 0.4]),
             f"v({CHANNEL}.ovl)": np.where((ns > 104) & (ns < 135), 1.8, 0.0),

@@ -254,3 +254,73 @@ def test_return_stroke_without_the_test_hit_gives_no_figure(tmp_path):
     write_return(tmp_path, [(101, 341), (3301, 3531)])
     with pytest.raises(pulse.MeasureError, match="fired 0 times"):
         post.return_stroke_figures(str(tmp_path), 0.9, 800e-9, 3.3e-6)
+
+
+# octal
+
+def write_octal_pulse(folder, widths_ns, extra=None):
+    time = np.linspace(0, 1e-6, 100001)
+    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
+    for k, width in enumerate(widths_ns):
+        out = logic(time, 305e-9, 305e-9 + width * 1e-9) if width else np.zeros_like(time)
+        if extra == k:
+            out = out + logic(time, 800e-9, 850e-9)
+        columns[f"v(out{k})"] = out
+    write_binary(folder / "octal_pulse.raw", columns)
+
+
+def test_octal_pulse_gives_every_width(tmp_path):
+    widths = [240.0, 241.0, 242.0, 243.0, 244.0, 245.0, 246.0, 300.0]
+    write_octal_pulse(tmp_path, widths)
+    figures = post.octal_pulse_figures(str(tmp_path))
+    assert [value for name, value in figures if name == "width_ns"] == pytest.approx(widths, abs=0.05)
+    assert dict(figures)["width_7_ns"] == pytest.approx(300.0, abs=0.05)
+
+
+def test_octal_pulse_silent_channel_gives_no_figure(tmp_path):
+    write_octal_pulse(tmp_path, [240.0] * 5 + [0.0] + [240.0] * 2)
+    with pytest.raises(pulse.MeasureError, match="channel 5"):
+        post.octal_pulse_figures(str(tmp_path))
+
+
+def test_octal_pulse_double_firing_gives_no_figure(tmp_path):
+    write_octal_pulse(tmp_path, [240.0] * 8, extra=2)
+    with pytest.raises(pulse.MeasureError, match="channel 2"):
+        post.octal_pulse_figures(str(tmp_path))
+
+
+def write_crosstalk(folder, kicks_mv, fired=None, swing_mv=440.0):
+    """Channel 3 swings down by swing_mv; idle channel k moves by kicks_mv[k], either sign."""
+    time = np.linspace(0, 1.5e-6, 15001)
+    bump = np.exp(-((time - 320e-9) / 10e-9) ** 2)
+    columns = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
+    for k in range(8):
+        columns[f"v(out{k})"] = logic(time, 310e-9, 550e-9) if k in (3, fired) else np.zeros_like(time)
+        move = -swing_mv if k == 3 else kicks_mv[k]
+        columns[f"v(xboard.xoct.xch{k}.sh)"] = 1.0 + move * 1e-3 * bump
+    write_binary(folder / "crosstalk.raw", columns)
+
+
+@pytest.mark.parametrize("kicks", [[0.5, 1.0, -2.2, 0, 1.5, -0.4, 0.3, 0.1],
+                                   [0.5, 1.0, 1.5, 0, -2.2, -0.4, 0.3, 0.1]])
+def test_crosstalk_takes_the_largest_of_either_sign(tmp_path, kicks):
+    write_crosstalk(tmp_path, kicks)
+    figures = dict(post.crosstalk_figures(str(tmp_path), 300e-9))
+    assert figures["swing_mv"] == pytest.approx(440.0, rel=1e-3)
+    assert figures["crosstalk_pct"] == pytest.approx(2.2 / 440.0 * 100, rel=1e-3)
+    assert figures["excursion_0_pct"] == pytest.approx(0.5 / 440.0 * 100, rel=1e-3)
+    assert "excursion_3_pct" not in figures
+
+
+def test_crosstalk_idle_channel_firing_gives_no_figure(tmp_path):
+    write_crosstalk(tmp_path, [0.1] * 8, fired=6)
+    with pytest.raises(pulse.MeasureError, match="idle channel 6 fired"):
+        post.crosstalk_figures(str(tmp_path), 300e-9)
+
+
+def test_truncated_crosstalk_run_fails(tmp_path):
+    write_crosstalk(tmp_path, [0.1] * 8)
+    path = tmp_path / "crosstalk.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(raw.RawError):
+        post.crosstalk_figures(str(tmp_path), 300e-9)
