@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON   ?= python3
 CONFIG   := signoff/goslope.toml
 
-BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject restore
+BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject restore thr_dac
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold noise-split clean
