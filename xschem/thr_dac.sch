@@ -35,9 +35,9 @@ T {THR = VBL - CODE x 50 nA x R_T} 3900 140 0 0 0.2 0.2 {}
 N -700 -500 3300 -500 {lab=VDD}
 N -700 420 3300 420 {lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MDC L=1 W=1600 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MDC L=1 W=8 nf=1 mult=200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MD L=20 W=800 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MD L=20 W=4 nf=1 mult=200 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N -600 -200 -60 -200 {lab=IDAC}
 N -60 -200 20 -200 {lab=IDAC}
@@ -133,10 +133,10 @@ N 820 -20 1020 -20 {lab=D1}
 N 820 -20 820 70 {lab=D1}
 C {devices/lab_wire.sym} 920 -20 0 0 {name=w201 sig_type=std_logic lab=D1}
 T {as bit 0} 840 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MC1 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MC1 L=1 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l212 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS1 L=20 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS1 L=20 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l214 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l215 sig_type=std_logic lab=VSS}
 N 820 130 820 270 {lab=Y1}
@@ -173,10 +173,10 @@ N 1220 -20 1420 -20 {lab=D2}
 N 1220 -20 1220 70 {lab=D2}
 C {devices/lab_wire.sym} 1320 -20 0 0 {name=w301 sig_type=std_logic lab=D2}
 T {as bit 0} 1240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MC2 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MC2 L=1 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l312 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l313 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS2 L=20 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS2 L=20 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l314 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l315 sig_type=std_logic lab=VSS}
 N 1220 130 1220 270 {lab=Y2}
@@ -213,10 +213,10 @@ N 1620 -20 1820 -20 {lab=D3}
 N 1620 -20 1620 70 {lab=D3}
 C {devices/lab_wire.sym} 1720 -20 0 0 {name=w401 sig_type=std_logic lab=D3}
 T {as bit 0} 1640 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MC3 L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MC3 L=1 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l412 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l413 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS3 L=20 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MS3 L=20 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l414 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l415 sig_type=std_logic lab=VSS}
 N 1620 130 1620 270 {lab=Y3}
@@ -253,10 +253,10 @@ N 2020 -20 2220 -20 {lab=D4}
 N 2020 -20 2020 70 {lab=D4}
 C {devices/lab_wire.sym} 2120 -20 0 0 {name=w501 sig_type=std_logic lab=D4}
 T {as bit 0} 2040 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MC4 L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MC4 L=1 W=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l512 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l513 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MS4 L=20 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MS4 L=20 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l514 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l515 sig_type=std_logic lab=VSS}
 N 2020 130 2020 270 {lab=Y4}
@@ -293,10 +293,10 @@ N 2420 -20 2620 -20 {lab=D5}
 N 2420 -20 2420 70 {lab=D5}
 C {devices/lab_wire.sym} 2520 -20 0 0 {name=w601 sig_type=std_logic lab=D5}
 T {as bit 0} 2440 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MC5 L=1 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MC5 L=1 W=8 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l612 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l613 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MS5 L=20 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MS5 L=20 W=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l614 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l615 sig_type=std_logic lab=VSS}
 N 2420 130 2420 270 {lab=Y5}
@@ -333,10 +333,10 @@ N 2820 -20 3020 -20 {lab=D6}
 N 2820 -20 2820 70 {lab=D6}
 C {devices/lab_wire.sym} 2920 -20 0 0 {name=w701 sig_type=std_logic lab=D6}
 T {W 2 for 3.2 uA} 2840 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MC6 L=1 W=512 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MC6 L=1 W=8 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l712 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2820 100 0 1 {name=l713 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS6 L=20 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MS6 L=20 W=4 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l714 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l715 sig_type=std_logic lab=VSS}
 N 2820 130 2820 270 {lab=Y6}
@@ -373,10 +373,10 @@ N 3220 -20 3420 -20 {lab=D7}
 N 3220 -20 3220 70 {lab=D7}
 C {devices/lab_wire.sym} 3320 -20 0 0 {name=w801 sig_type=std_logic lab=D7}
 T {W 4 for 6.4 uA} 3240 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MC7 L=1 W=1024 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MC7 L=1 W=8 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 100 0 0 {name=l812 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l813 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MS7 L=20 W=512 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MS7 L=20 W=4 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l814 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 3220 300 0 1 {name=l815 sig_type=std_logic lab=VSS}
 N 3220 130 3220 270 {lab=Y7}
@@ -386,12 +386,15 @@ T {128 cascode units} 3240 40 0 0 0.2 0.2 {}
 T {128 sink units, 6.4 uA} 3240 240 0 0 0.2 0.2 {}
 T {A cleared bit dumps its current into VBL, so VBL carries 12.75 uA
 at every code and each sink drain stays within 0.2 V of its on level.} 340 500 0 0 0.2 0.2 {}
+T {Each bit repeats the unit by mult, never by nf. The kit scales its corner
+shift of threshold with a device's whole width, so fingered bits weigh
+apart at ss and ff (0.14 LSB of DNL at slow_cold with nf).} 340 580 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 3800 0 0 0 {name=RT W=1.41 L=49 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3800 0 0 0 {name=RT W=1.41 L=52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l901 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3800 -100 0 1 {name=l902 sig_type=std_logic lab=VBL}
 N 3800 -100 3800 -30 {lab=VBL}
 N 3800 30 3800 100 {lab=THR}
 N 3800 100 4100 100 {lab=THR}
-T {11.6 kOhm, 0.58 mV a code at tt,
-code 255 covers 50 fC at fast_hot} 3840 -60 0 0 0.2 0.2 {}
+T {12.3 kOhm, 0.61 mV a code at tt, code 255
+55 fC at fast_hot from its measured 2.55 mV/fC} 3840 -60 0 0 0.2 0.2 {}
