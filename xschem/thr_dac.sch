@@ -53,8 +53,8 @@ T {cascode diode, 200 units
 of W 8 L 1 as MC0} 40 -180 0 0 0.2 0.2 {}
 T {200 units of the sink, 10 uA
 makes 50 nA a unit} 40 150 0 0 0.2 0.2 {}
-T {IDAC 0.57 V} -200 -230 0 0 0.2 0.2 {layer=8}
-T {X 0.10 V} 40 -10 0 0 0.2 0.2 {layer=8}
+T {IDAC 0.54 V} -200 -230 0 0 0.2 0.2 {layer=8}
+T {X 0.09 V} 40 -10 0 0 0.2 0.2 {layer=8}
 T {MDC runs at a fortieth of the current
 density of MD, so X sits a few kT/q
 above VSS and MD stays saturated.} -300 260 0 0 0.2 0.2 {}
