@@ -12,7 +12,7 @@ CONFIG   := signoff/goslope.toml
 BLOCKS   := bias csa shaper disc wilkinson rundown_cmp wilk_ctrl inject restore ref_split thr_bus thr_dac
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlist rtl layout layout-plot plots tables model-records flow sim test pytest signoff crossings offset-cold noise-split clean
+.PHONY: all deps netlist rtl layout layout-plot dac-plot plots tables model-records flow sim test pytest signoff crossings offset-cold noise-split clean
 
 all: netlist rtl
 
@@ -46,6 +46,14 @@ PYTHON_EXE ?= python3
 
 layout-plot: build/layout/wilkinson.gds
 	$(PYTHON_EXE) doc/plot_layout.py $< doc/wilkinson_layout.png
+
+# the DAC's transfer and DNL at tt, committed
+DAC_RUN := build/signoff/octal.sim.dac/spec/dac/tt
+
+dac-plot: deps netlist rtl layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/octal.toml dac --corner tt
+	PYTHONPATH=. $(PYTHON) doc/plot_dac.py --run-folder $(DAC_RUN) --out doc/dac_transfer.png --run $(RUN_ID)
 
 # self-test logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -94,6 +94,7 @@ set gain_text = "$&gain_mv_per_fc"
 destroy all
 save v(vbl_dac) v(thr) v(thr0) v(xdac.d7)
 tran 10n 790u 0 100n
+write dac.raw v(vbl_dac) v(thr) v(thr0)
 
 let drop = v(vbl_dac) - v(thr)
 let drop_local = v(vbl_dac) - v(thr0)
