@@ -114,7 +114,7 @@ The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap hig
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 43a7c5f, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 75ea0a2, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
@@ -130,181 +130,181 @@ Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` o
      - 12.59
      - 13.98
      - 15.66
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - enc
      - 2500 e or less
      - 2091
      - 2091
      - 2345
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - threshold_offset
      - 1.5 fC or less
      - 0.7141
      - 0.7141
      - 0.7141
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - linearity
      - 2 % or less
      - 0.7184
      - 0.7184
      - 1.622
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - double_pulse
      - 5 % or less
      - 0.9759
      - 1.192
      - 1.295
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - self_test
      - 2 counts or less
      - 0
      - 0
      - 0
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - power
      - 6 mW or less
      - 5.664
      - 5.664
      - 5.664
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - conversion_gain
      - 1.35 to 1.65 ns/fC
      - 1.574
      - 1.574
      - 1.574
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - function
      - 100 to 300 ns
      - 245.8
      - 247.1
      - 250.4
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - csa_stability
      - 45 deg or more
      - 100.8
      - 106.1
      - 107.4
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - shaper_stability
      - 45 deg or more
      - 53.3
      - 57.18
      - 63.75
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - holder_stability
      - 45 deg or more
      - 87.72
      - 88.18
      - 88.59
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - gm_stability
      - 45 deg or more
      - 63.12
      - 70.54
      - 79.09
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - startup
      - 5 % or less
      - 0.5137
      - 1.181
      - 2.498
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - model_agreement
      - 3 % or less
      - 0.2418
      - 1.888
      - 2.667
-     - 43a7c5f, model against the schematic blocks and extracted core
+     - 75ea0a2, model against the schematic blocks and extracted core
    * - logic_bench
      - 0 failures
      - 0
      - 0
      - 0
-     - 43a7c5f, Icarus, around the model
+     - 75ea0a2, Icarus, around the model
    * - logic_reset
      - 0 outputs
      - 0
      - 0
      - 0
-     - 43a7c5f, Icarus
+     - 75ea0a2, Icarus
    * - setup_slack
      - 0 ns or more
      - 0.5501
      - 0.5501
      - 0.5501
-     - 43a7c5f, OpenROAD flow, routed
+     - 75ea0a2, OpenROAD flow, routed
    * - hold_slack
      - 0 ns or more
      - 0.1612
      - 0.1612
      - 0.1612
-     - 43a7c5f, OpenROAD flow, routed
+     - 75ea0a2, OpenROAD flow, routed
    * - route_violations
      - 0 violations
      - 0
      - 0
      - 0
-     - 43a7c5f, OpenROAD flow, routed
+     - 75ea0a2, OpenROAD flow, routed
    * - enc_stretch
      - 1500 e or less
      - 2091
      - 2091
      - 2345
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - time_walk
      - 6 ns or less
      - 4.415
      - 5.125
      - 6.459
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - disc_hysteresis
      - 2 to 4 mV
      - 2.695
      - 3.039
      - 3.409
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - overload_recovery
      - 5 % or less
      - 0.0912
      - 0.0912
      - 1.255
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - selftest_return
      - 5 % or less
      - 0.07569
      - 0.1167
      - 0.2112
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - shaper_reset_stability
      - 45 deg or more
      - 53.24
      - 57.13
      - 63.71
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - flag_margin
      - 50 mV or more
      - 59.33
      - 74.12
      - 108.9
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - enc_hot
      - 2500 e or less
      - 2319
      - see the corners
      - 2439
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - enc_hot_margin
      - 2375 e or less
      - 2345
      - see the corners
      - 2345
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
    * - csa_op
      - 50 mV or more
      - 69.85
      - 115.9
      - 115.9
-     - 43a7c5f, schematic blocks, extracted core
+     - 75ea0a2, schematic blocks, extracted core
 
 The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 05fc048, at tt.
 
@@ -357,7 +357,7 @@ The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105
 
 With TEST_EN high, the logic synchronises TEST_EN, clears COUNT, DONE and PASS, waits 16 cycles and raises STROBE. The injection driver then steps the top plate of C_inj from INJ_HI to INJ_LO, so about 100 fC of electrons reach IN. The logic counts the cycles while HIT is high and raises DONE when HIT falls, with PASS high when the count lies inside the window. STROBE falls 16 cycles after DONE, which injects the opposite charge and gives no hit. A count that reaches 255 saturates and never passes, and a test in which no hit begins within 255 cycles of STROBE ends with PASS low.
 
-The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 43a7c5f.
+The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 75ea0a2.
 
 ========== ============ ===========
 Corner     Bench count  Test count
@@ -372,7 +372,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 43a7c5f, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 75ea0a2, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 
@@ -391,7 +391,155 @@ Routing violations        0 (detailed routing and antenna)
 
 The other eight blocks are not drawn, so every figure of section 4 other than the core's own holds their schematics with junction areas and estimated wire loads.
 
-7 Open items
+7 Octal
+-------
+
+The scanner chip reads eight tubes a chip, so the product is the octal in cells/octal.spice: eight channels beside one threshold DAC, one reference splitter and the THR bus. Each channel is the channel subcircuit with its preamplifier output brought out (channel_tapped), so that the octal can carry the estimated coupling between neighbours until it is drawn: 5 fF between adjacent IN routes and 1 fF from each CSA output to each adjacent IN. Each channel keeps its own supply pair, because the single-ended CSA takes its input against its own VSS. The DAC, the splitter and the bus, with every channel's C_LOC, sit on VDDR and VSSR.
+
+::
+
+   IREF -->+-----------+--> IREF0 ... IREF7 (10 uA each, one per channel)
+           | ref_split |
+           +-----------+--> IDAC (10 uA)
+                               |
+   CODE[7:0] -------------->+--v------+  bus     R_ISO    THRk
+   VBL ----------+--------->| thr_dac |---+-----/\/\/--+------> channel k (k = 0 ... 7)
+                 |          +---------+   |            |
+                 |                      C_BUS        C_LOC
+                 +--------------------------------------------> VBL of every channel
+
+The octal's pins are given in the table below.
+
+===================== ========= ======================= ==========================================
+Pin                   Direction Level                   Function
+===================== ========= ======================= ==========================================
+IN0 to IN7            analog in CSA input               one drift tube each, through 50 ohm
+OUT0 to OUT7          digital   CMOS, 50 fF load        time and width of each channel
+IREF                  analog in 10 uA into the pin      reference current, shared
+VBL                   analog in 1.00 V                  baseline and the DAC's reference, shared
+CODE7 to CODE0        digital   static CMOS             threshold code, THR = VBL - CODE x 50 nA x R_T
+GATE                  analog in 0.1 to 0.4 V            integration window, shared
+INJ_HI, INJ_LO        analog in 1.20 V and 0.20 V       injection step levels, shared
+TEST_EN, STROBE       digital   CMOS                    self-test, shared
+VDD0 to VDD7,         supply    1.62 to 1.98 V          one pair for each channel
+VSS0 to VSS7
+VDDR, VSSR            supply    1.62 to 1.98 V          DAC, splitter and THR bus
+===================== ========= ======================= ==========================================
+
+The new blocks are given in the table below, with their sizes' reasons beside the devices in their schematics.
+
+=========== ======================================================================= ==========
+Block       Circuit                                                                 Current
+=========== ======================================================================= ==========
+ref_split   IREF into a self-cascoded nfet diode, mirrored into a pfet diode; nine  0.11 mA
+            160/10 pfet copies with cascodes, IREF0 to IREF7 and IDAC               with IREF
+thr_dac     IDAC into a cascoded diode of 200 units of 50 nA; bit k sinks 2^k       10 uA, and
+            units, steered by CODEk to THR or into VBL; R_T 12.3 kOhm from VBL      12.75 uA
+                                                                                    from VBL
+thr_bus     C_BUS 5.06 pF; for each channel R_ISO 99.9 kOhm and C_LOC 2.01 pF       none
+=========== ======================================================================= ==========
+
+Every figure below comes from the CI run of commit 75ea0a2, ``signoff run signoff/octal.toml`` on a clean clone, whose verdict was SIGNOFF PASS. The octal benches (octal_pulse, crosstalk, octal_power and dac) bring every supply pin through a package pin of 1 nH and 0.1 ohm from the board supply and ground, to which the detectors return, and drive VBL, IREF, GATE and the CODE pins as the channel benches drive their pins. The channel blocks, the DAC, the splitter and the bus are simulated from their schematics and the Wilkinson core from its extracted layout. The table is written by doc/results_table.py. Min and Max are taken over the corners and samples, and Typ is tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Run
+   * - octal_function
+     - 100 to 300 ns
+     - 246.9
+     - see the corners
+     - 251.8
+     - 75ea0a2, schematic blocks, extracted core
+   * - crosstalk
+     - 1 % or less
+     - 0.08027
+     - 0.1005
+     - 0.1306
+     - 75ea0a2, schematic blocks, extracted core
+   * - octal_power
+     - 6 mW or less
+     - 5.664
+     - 5.664
+     - 5.664
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_dnl
+     - 0.5 LSB or less
+     - 0.004391
+     - 0.005084
+     - 0.01309
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_dnl_mismatch
+     - 0.5 LSB or less
+     - 0.05151
+     - see the corners
+     - 0.2667
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_inl_mismatch
+     - 1 LSB or less
+     - 0.0825
+     - see the corners
+     - 0.2186
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_monotonic
+     - 1 or more
+     - 1
+     - 1
+     - 1
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_range
+     - 50 fC or more
+     - 55.1
+     - 66.48
+     - 80.84
+     - 75ea0a2, schematic blocks, extracted core
+   * - dac_settling
+     - 10 us or less
+     - 2.883
+     - 3.06
+     - 3.06
+     - 75ea0a2, schematic blocks, extracted core
+
+With all eight channels taking 100 fC together at code 37, every OUT fired once, and the eight widths agreed within 0.01 ns at each corner: 248.3 ns at tt, 246.9 ns at slow_cold and 251.8 ns at fast_hot. Code 37 put THR 22.7, 24.8 and 20.4 mV below VBL there, about 9.6 fC at tt.
+
+The DAC's figures at each corner are given in the table below. The dac bench steps every code for 3 us with the DAC loaded by C_BUS and eight R_ISO and C_LOC taps, reads VBL - THR at the end of each step, and measures the channel gain at the same corner with one 100 fC hit, so that code 255 is given as a charge. The LSB is the end-point step, a 255th of the span from code 0 to code 255, and the INL is taken against the line through those two codes.
+
+========== ========= ========= ========= ======== ============== =========
+Corner     LSB (mV)  Code 255  Code 255  Gain     DNL / INL      Settling
+                     (mV)      (fC)      (mV/fC)  (LSB)          (us)
+========== ========= ========= ========= ======== ============== =========
+tt         0.614     156.5     66.5      2.354    0.005 / 0.050  3.06
+slow_cold  0.673     171.7     80.8      2.124    0.013 / 0.014  2.88
+fast_hot   0.552     140.7     55.1      2.554    0.004 / 0.035  3.03
+========== ========= ========= ========= ======== ============== =========
+
+Over 30 mismatch samples at tt the DNL was 0.052 to 0.267 LSB and the INL 0.083 to 0.219 LSB, and every sample was monotonic. The planted fault tests/faults/dac_weight.patch draws the bit 6 sink with 63 units where it needs 64, and the dac_dnl row caught it in the same run. The picture below is written by doc/plot_dac.py (``make dac-plot``).
+
+.. image:: dac_transfer.png
+
+The crosstalk bench puts 200 fC into channel 3 with the others idle at code 37, and takes each idle channel's largest OUT_SH excursion, either sign, over 1.2 us from the hit, as a share of channel 3's own swing. No idle channel fired at any corner. The table below gives every idle channel's share.
+
+========== ======== ====== ====== ====== ====== ====== ====== ======
+Corner     Swing    0      1      2      4      5      6      7
+           (mV)     (%)    (%)    (%)    (%)    (%)    (%)    (%)
+========== ======== ====== ====== ====== ====== ====== ====== ======
+tt         477.6    0.100  0.100  0.078  0.078  0.100  0.100  0.100
+slow_cold  429.0    0.080  0.080  0.066  0.066  0.080  0.080  0.080
+fast_hot   520.6    0.131  0.131  0.098  0.098  0.131  0.131  0.131
+========== ======== ====== ====== ====== ====== ====== ====== ======
+
+Every channel that is not a neighbour of channel 3 moves by the same amount, so the largest path is one that all channels share (VBL, IREF through the splitter, or the board supply through the package), not the estimated coupling between neighbours. The neighbours move less, because the coupling into their IN takes part of the shared excursion away. The bench does not split the shared path further.
+
+The octal draws 45.31 mW at tt from its eighteen supply pins, with IREF, or 5.664 mW a channel (octal_power). The splitter takes about 0.11 mA and the DAC 10 uA from VDDR, and the DAC steers a steady 12.75 uA out of VBL at every code.
+
+The splitter's own bench (benches/ref_split.sp, run outside CI at the three corners and over 30 mismatch samples at tt and slow_cold before the octal was built) gave copies within 0.10%, 0.33% and 0.07% of IREF at tt, slow_cold and fast_hot, and within 1.17% at tt and 1.60% at slow_cold over the samples. Its copies reach 1% of their current 7.6 to 8.2 us after power-up, later than a channel's 4 us power-on reset, and no bench starts the octal from power-up (signoff/pending). The bus's own bench (benches/thr_bus.sp, the same way) gave a step of 14.7 mV on a tap that takes 30 fC of kickback, 0.42 mV on the other taps, at tt.
+
+8 Open items
 ------------
 
-Every row of the specification is met at every corner where it applies, and so is every row of the project. Five items stand in signoff/pending. The octal and the drawn front end are not built yet. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). The fifth is a find in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e.
+Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Seven items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, and no octal bench runs the self-test, whose return stroke reaches all eight channels at once. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.

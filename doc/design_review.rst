@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25, on the octal's threshold DAC, is taken up with the octal and is not in the table yet. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml, on a clean clone of commit 43a7c5f, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.50%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.62% and 1.30% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.26% and 0.21% worst, and at least 59 mV), and by the same benches at the crossings (0.63% worst). Row 24 is covered by the power row (5.664 mW), the enc_hot row (2439 e worst, fast_hot) and csa_op, and row 26 by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.42 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25 concerns the octal's threshold DAC. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml, signoff/wilkinson.toml and signoff/octal.toml, on a clean clone of commit 75ea0a2, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.50%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.62% and 1.30% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.26% and 0.21% worst, and at least 59 mV), and by the same benches at the crossings (0.63% worst). Row 24 is covered by the power row (5.664 mW), the enc_hot row (2439 e worst, fast_hot), csa_op and, in the same CI run of signoff/octal.toml, the octal_power row (5.664 mW a channel with the DAC and the splitter). Row 25 is covered by the dac_range row of that run (55.1 fC at fast_hot, the least). Row 23 says that the octal's shared STROBE strokes all eight channels at once; the selftest_return row covers one channel, and no octal bench runs the self-test. Row 26 is covered by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.42 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
 
 == ==================================================== ========= ===================================================== ===============================
 #  Failing case                                         Severity  Fix                                                   Covered by
@@ -39,7 +39,8 @@ The channel plan was reviewed by hand calculation before design work, and again 
 23 fast restorer fires on the self-test's return stroke risk      restore armed only by the overload flag, which a      selftest_return
                                                                   positive pulse never sets
 24 ENC margin bought with current uses up the power     risk      Rf against Cf and the cascode filter first, no added  power, enc_hot, enc_hot_margin,
-                                                                  current (5.65 mW at tt)                               csa_op
+                                                                  current (5.65 mW at tt)                               csa_op, octal_power
+25 DAC full scale short of 50 fC at fast_hot            minor     R_T 12.3 kOhm, from the gain measured at fast_hot     dac_range at every corner
 26 new limits files land into LOCK FAIL                 blocking  both locked files copied unchanged in the first       signoff's lock check
                                                                   commit of the overload work
 R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity
@@ -51,7 +52,7 @@ R4 reset switch across C2 barely conducts at slow_cold  held      as row 16     
 2 Departures from the plan
 --------------------------
 
-Six choices of the landed cells differ from the plan, each on the strength of a run at tt. The table below gives them with the run that decided each.
+Seven choices of the landed cells differ from the plan, each on the strength of a run at tt. The table below gives them with the run that decided each.
 
 == ==================================================== ===================================================== ===============================
 #  Plan                                                 Landed, and why                                       Run
@@ -78,4 +79,8 @@ D5 csa input device with L of 0.5 um or more            L 0.15 um at 96 fingers 
 D6 C1/C2 = 4.4 for 2.2 mV/fC at OUT_SH                  C1/C2 = 4.9 for 2.2 mV/fC, because R_W and the disc   pulse, and linearity at the
                                                         load OUT_SH more than planned; the linearity bench    three corners (amp_low_v)
                                                         prints the amplifier's lowest output at 200 fC
+D7 R_T about 11.6 kOhm in the threshold DAC             R_T 12.3 kOhm, because the channel gain measured by   dac at the three corners
+                                                        the dac bench is 2.35, 2.55 and 2.12 mV/fC at tt,
+                                                        fast_hot and slow_cold, not the plan's 2.21, 2.39
+                                                        and 2.6; code 255 is then 55.1 fC at fast_hot
 == ==================================================== ===================================================== ===============================

@@ -38,6 +38,10 @@ def load_config(path, seen=None):
 
 
 def limit_text(row):
+    return " ".join(limit_words(row).split())
+
+
+def limit_words(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
         return f"{row['min']} to {row['max']} {unit}"
@@ -63,6 +67,14 @@ def emit(cells, rst):
 def figure(value):
     number = float(value)
     return f"{number:.4g}" if abs(number) < 1e4 else f"{number:.0f}"
+
+
+def corner_text(name, corner, found, numbers):
+    """The figures of one row at one corner; mismatch samples as their range."""
+    samples = [value for where, value, note in numbers[name] if where == corner and note.startswith("sample")]
+    if len(samples) > 1:
+        return f"{figure(min(samples))} to {figure(max(samples))} ({len(samples)} samples)"
+    return ", ".join(found.get(corner, ["n/a"]))
 
 
 def main():
@@ -128,7 +140,7 @@ def main():
     for row in rows:
         name = row["name"]
         found = cells.get(name)
-        values = [", ".join(found.get(corner, ["n/a"])) if found else "not run"
+        values = [corner_text(name, corner, found, numbers) if found else "not run"
                   for corner in corners]
         source = f"{args.run}, {sources.get(name, args.netlist)}" if found else "none"
         emit([name, limit_text(row)] + values + [source], args.rst)

@@ -23,44 +23,60 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other eight blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 43a7c5f), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 75ea0a2), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| peaking_time | 18 ns or less | 13.98 | 15.66 | 12.59 | 43a7c5f, schematic blocks, extracted core |
-| enc | 2500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| threshold_offset | 1.5 fC or less | 0.7141 (sigma of 30 samples) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| linearity | 2 % or less | 0.7184 | 0.7305 | 1.622 | 43a7c5f, schematic blocks, extracted core |
-| double_pulse | 5 % or less | 1.192 | 1.295 | 0.9759 | 43a7c5f, schematic blocks, extracted core |
-| self_test | 2 counts or less | 0 | 0 | 0 | 43a7c5f, schematic blocks, extracted core |
-| power | 6 mW or less | 5.664 | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| conversion_gain | 1.35 to 1.65 ns/fC | 1.574 | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| function | 100 to 300 ns | 247.1 | 245.8 | 250.4 | 43a7c5f, schematic blocks, extracted core |
-| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 43a7c5f, schematic blocks, extracted core |
-| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 43a7c5f, schematic blocks, extracted core |
-| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | 43a7c5f, schematic blocks, extracted core |
-| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 43a7c5f, schematic blocks, extracted core |
-| startup | 5 % or less | 1.181 | 2.498 | 0.5137 | 43a7c5f, schematic blocks, extracted core |
-| model_agreement | 3 % or less | 1.888 | 0.2418 | 2.667 | 43a7c5f, model against the schematic blocks and extracted core |
-| logic_bench | 0 failures | 0 | n/a | n/a | 43a7c5f, Icarus, around the model |
-| logic_reset | 0 outputs | 0 | n/a | n/a | 43a7c5f, Icarus |
-| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
-| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
-| route_violations | 0 violations | 0 | n/a | n/a | 43a7c5f, OpenROAD flow, routed |
-| enc_stretch | 1500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| time_walk | 6 ns or less | 5.125 | 6.459 | 4.415 | 43a7c5f, schematic blocks, extracted core |
-| disc_hysteresis | 2 to 4 mV | 3.039 | 2.695 | 3.409 | 43a7c5f, schematic blocks, extracted core |
-| overload_recovery | 5 % or less | 0.0912 | 1.255 | 0.3867 | 43a7c5f, schematic blocks, extracted core |
-| selftest_return | 5 % or less | 0.1167 | 0.2112 | 0.07569 | 43a7c5f, schematic blocks, extracted core |
-| shaper_reset_stability | 45 deg or more | 57.13 | 53.24 | 63.71 | 43a7c5f, schematic blocks, extracted core |
-| flag_margin | 50 mV or more | 74.12 | 108.9 | 59.33 | 43a7c5f, schematic blocks, extracted core |
-| enc_hot | 2500 e or less | 2345 (temp=105) | 2319 (temp=105) | 2439 (temp=105) | 43a7c5f, schematic blocks, extracted core |
-| enc_hot_margin | 2375 e or less | 2345 (temp=105) | n/a | n/a | 43a7c5f, schematic blocks, extracted core |
-| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 43a7c5f, schematic blocks, extracted core |
+| peaking_time | 18 ns or less | 13.98 | 15.66 | 12.59 | 75ea0a2, schematic blocks, extracted core |
+| enc | 2500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.7141 (sigma of 30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.7184 | 0.7305 | 1.622 | 75ea0a2, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.192 | 1.295 | 0.9759 | 75ea0a2, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 0 | 0 | 75ea0a2, schematic blocks, extracted core |
+| power | 6 mW or less | 5.664 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.574 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| function | 100 to 300 ns | 247.1 | 245.8 | 250.4 | 75ea0a2, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 75ea0a2, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 75ea0a2, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | 75ea0a2, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 75ea0a2, schematic blocks, extracted core |
+| startup | 5 % or less | 1.181 | 2.498 | 0.5137 | 75ea0a2, schematic blocks, extracted core |
+| model_agreement | 3 % or less | 1.888 | 0.2418 | 2.667 | 75ea0a2, model against the schematic blocks and extracted core |
+| logic_bench | 0 failures | 0 | n/a | n/a | 75ea0a2, Icarus, around the model |
+| logic_reset | 0 outputs | 0 | n/a | n/a | 75ea0a2, Icarus |
+| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
+| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
+| route_violations | 0 violations | 0 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
+| enc_stretch | 1500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.125 | 6.459 | 4.415 | 75ea0a2, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.039 | 2.695 | 3.409 | 75ea0a2, schematic blocks, extracted core |
+| overload_recovery | 5 % or less | 0.0912 | 1.255 | 0.3867 | 75ea0a2, schematic blocks, extracted core |
+| selftest_return | 5 % or less | 0.1167 | 0.2112 | 0.07569 | 75ea0a2, schematic blocks, extracted core |
+| shaper_reset_stability | 45 deg or more | 57.13 | 53.24 | 63.71 | 75ea0a2, schematic blocks, extracted core |
+| flag_margin | 50 mV or more | 74.12 | 108.9 | 59.33 | 75ea0a2, schematic blocks, extracted core |
+| enc_hot | 2500 e or less | 2345 (temp=105) | 2319 (temp=105) | 2439 (temp=105) | 75ea0a2, schematic blocks, extracted core |
+| enc_hot_margin | 2375 e or less | 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 75ea0a2, schematic blocks, extracted core |
 
-The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of both configurations was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 7 min 9 s on 8 cores, while a run of the model records outside CI shared the machine.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of all three configurations (goslope.toml, wilkinson.toml and octal.toml) was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 16 min 54 s on 8 cores with nothing else running.
 
-The stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.46 ns). Both stand in signoff/pending with their best figures, beside a find in the plan's noise budget for the shaper and the two parts not built yet (the octal and the drawn front end). The stretch row enc_hot_margin (2375 e at tt, 105 C) is met with 2345 e. A 2 pC hit is recovered from by the restore block (overload_recovery, 1.26% worst at slow_cold), and the ENC split by source at 105 C is in the datasheet. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
+The stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.46 ns). Both stand in signoff/pending with their best figures, beside finds in the plan's noise budget for the shaper and its octal gains, the octal's start-up, and the drawn front end, which is not built yet. The stretch row enc_hot_margin (2375 e at tt, 105 C) is met with 2345 e. A 2 pC hit is recovered from by the restore block (overload_recovery, 1.26% worst at slow_cold), and the ENC split by source at 105 C is in the datasheet. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
+
+The octal (cells/octal.spice) puts eight channels beside one threshold DAC, one reference splitter and the THR bus, with the estimated coupling between neighbours and every supply pin through a package pin of 1 nH and 0.1 ohm in its benches. The table below gives every row of signoff/octal.toml from the same CI run; octal_function gives the shortest and longest of the eight widths at each corner.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+| --- | --- | --- | --- | --- | --- |
+| octal_function | 100 to 300 ns | 248.3, 248.3 | 246.9, 246.9 | 251.8, 251.8 | 75ea0a2, schematic blocks, extracted core |
+| crosstalk | 1 % or less | 0.1005 | 0.08027 | 0.1306 | 75ea0a2, schematic blocks, extracted core |
+| octal_power | 6 mW or less | 5.664 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| dac_dnl | 0.5 LSB or less | 0.005084 | 0.01309 | 0.004391 | 75ea0a2, schematic blocks, extracted core |
+| dac_dnl_mismatch | 0.5 LSB or less | 0.05151 to 0.2667 (30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| dac_inl_mismatch | 1 LSB or less | 0.0825 to 0.2186 (30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
+| dac_monotonic | 1 or more | 1 | 1 | 1 | 75ea0a2, schematic blocks, extracted core |
+| dac_range | 50 fC or more | 66.48 | 80.84 | 55.1 | 75ea0a2, schematic blocks, extracted core |
+| dac_settling | 10 us or less | 3.06 | 2.883 | 3.025 | 75ea0a2, schematic blocks, extracted core |
+
+At code 37 the threshold is 22.7 mV below VBL at tt (9.6 fC), and 200 fC into channel 3 moves the OUT_SH of an idle channel by at most 0.13% of channel 3's swing (fast_hot). The DAC's transfer and DNL are in doc/dac_transfer.png, and the datasheet gives the crosstalk of each idle channel.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
@@ -75,6 +91,9 @@ The leaf cells run at the operating points below (tt, from the block benches and
 | bias | pfet mirror copies of IREF, VCL 0.40 V, VRD 0.38 V and VOVL 0.30 V, the restore's bias, power-on reset at 4 us | 0.079 mA |
 | restore | overload flag latch cleared while idle, a start once the window has closed and DISC is low, a 300 ns ramp that times out, and the driver of the shaper's reset transconductor | about 15 uW with the flag comparator and VOVL |
 | inject | 100 fF MIM with a CMOS driver between INJ_HI and INJ_LO | none idle |
+| ref_split | IREF into a self-cascoded nfet diode, mirrored into a pfet diode, nine 160/10 pfet copies with cascodes (IREF0 to IREF7 and IDAC), in the octal | 0.11 mA with IREF |
+| thr_dac | IDAC into a cascoded diode of 200 units of 50 nA, bit k sinking 2^k units steered by CODEk to THR or into VBL, R_T 12.3 kOhm from VBL, in the octal | 10 uA, and 12.75 uA from VBL |
+| thr_bus | C_BUS 5.06 pF, and for each channel R_ISO 99.9 kOhm and C_LOC 2.01 pF, in the octal | none |
 
 The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there, the peaking time at ff, 1.98 V, 105 C with res and cap high included (17.42 ns against 18 ns, run on commit 065363e), and the overload and return-stroke benches give at most 0.63% there. A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma on the circuits of commit fd76ba5, before the raised Rf, recorded there too.
 
@@ -91,7 +110,7 @@ The Makefile has the targets below.
 | `make netlist` | netlists every leaf schematic into build/xschem/ |
 | `make rtl` | compiles the self-test logic for d_cosim into build/rtl/ |
 | `make sim` | runs the pulse bench at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the netlists, the logic, the layout, pytest, then `signoff run` on signoff/goslope.toml and signoff/wilkinson.toml |
+| `make test` | runs what CI runs: the netlists, the logic, the layout, pytest, then `signoff run` on signoff/goslope.toml, signoff/wilkinson.toml and signoff/octal.toml |
 | `make deps` | installs the Python packages of the measurements |
 | `make layout` | draws the Wilkinson core in Magic into build/layout/ |
 | `make flow` | places and routes the self-test logic into build/flow/ and prints its slack and violations |
@@ -99,6 +118,7 @@ The Makefile has the targets below.
 | `make plots` | writes the datasheet's curves from fresh runs at tt |
 | `make tables` | writes the tables of results from the last sign-off run into build/doc/ |
 | `make layout-plot` | writes doc/wilkinson_layout.png from the drawn core |
+| `make dac-plot` | runs the dac bench at tt and writes doc/dac_transfer.png |
 | `make -j4 crossings` | runs the channel benches at the crossings of the ranges, outside CI |
 | `make offset-cold` | runs 100 mismatch samples of the offset bench at slow_cold, outside CI |
 | `make noise-split` | runs the noise bench at tt and 105 C and prints the ENC of each noise source |
