@@ -76,7 +76,42 @@ The octal (cells/octal.spice) puts eight channels beside one threshold DAC, one 
 | dac_range | 50 fC or more | 66.48 | 80.84 | 55.1 | 75ea0a2, schematic blocks, extracted core |
 | dac_settling | 10 us or less | 3.06 | 2.883 | 3.025 | 75ea0a2, schematic blocks, extracted core |
 
-At code 37 the threshold is 22.7 mV below VBL at tt (9.6 fC), and 200 fC into channel 3 moves the OUT_SH of an idle channel by at most 0.13% of channel 3's swing (fast_hot). The DAC's transfer and DNL are in doc/dac_transfer.png, and the datasheet gives the crosstalk of each idle channel.
+At code 37 the threshold is 22.7 mV below VBL at tt (9.6 fC). The DAC's transfer and DNL at tt are in doc/dac_transfer.png (`make dac-plot` on commit 75ea0a2): 0.614 mV a code, code 255 at 156.5 mV, DNL 0.005 LSB and INL 0.050 LSB.
+
+```
+ IREF -->+-----------+--> IREF0 ... IREF7 (10 uA each, one per channel)
+         | ref_split |
+         +-----------+--> IDAC (10 uA)
+                             |
+ CODE[7:0] -------------->+--v------+  bus     R_ISO    THRk
+ VBL ----------+--------->| thr_dac |---+-----/\/\/--+------> channel k (k = 0 ... 7)
+               |          +---------+   |            |
+               |                      C_BUS        C_LOC
+               +--------------------------------------------> VBL of every channel
+```
+
+The octal subcircuit `octal` has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN0 to IN7 | analog in | one drift tube each, through 50 ohm |
+| OUT0 to OUT7 | digital out | time and width of each channel, 50 fF load each |
+| IREF | analog in | 10 uA into the pin, shared |
+| VBL | analog in | 1.00 V, shared |
+| CODE7 to CODE0 | digital in | threshold code, static CMOS levels |
+| GATE, INJ_HI, INJ_LO, TEST_EN, STROBE | as the channel | shared by the eight channels |
+| VDD0 to VDD7, VSS0 to VSS7 | supply | one pair for each channel |
+| VDDR, VSSR | supply | the DAC, the reference splitter and the THR bus |
+
+The crosstalk bench puts 200 fC into channel 3 with the others idle at code 37. The table below gives each idle channel's largest OUT_SH excursion, either sign, as a share of channel 3's swing, in the same CI run. No idle channel fired.
+
+| Corner | Swing (mV) | 0 (%) | 1 (%) | 2 (%) | 4 (%) | 5 (%) | 6 (%) | 7 (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 477.6 | 0.100 | 0.100 | 0.078 | 0.078 | 0.100 | 0.100 | 0.100 |
+| slow_cold | 429.0 | 0.080 | 0.080 | 0.066 | 0.066 | 0.080 | 0.080 | 0.080 |
+| fast_hot | 520.6 | 0.131 | 0.131 | 0.098 | 0.098 | 0.131 | 0.131 | 0.131 |
+
+The channels that are not neighbours of channel 3 all move by the same amount, so the largest path is one that every channel shares (VBL, IREF or the board supply), not the estimated coupling between neighbours.
 
 The leaf cells run at the operating points below (tt, from the block benches and the channel operating point).
 
