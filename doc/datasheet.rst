@@ -542,4 +542,4 @@ The splitter's own bench (benches/ref_split.sp, run outside CI at the three corn
 8 Open items
 ------------
 
-Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Seven items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, and no octal bench runs the self-test, whose return stroke reaches all eight channels at once. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.
+Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Eight items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, no octal bench runs the self-test, whose return stroke reaches all eight channels at once, and no octal bench gives a channel a second hit while its own THR tap is still recovering from its discriminator's kick. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.
