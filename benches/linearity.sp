@@ -19,6 +19,11 @@ xtube    in 0 detector q={charge} start=100n
 xch      in out iref vbl thr gate inj_hi inj_lo test_en strobe vdd 0 channel
 cout     out 0 50f
 
+* The hit latch of the control block also has a DC solution at mid-rail,
+* which gmin stepping found at ff and -40 C even from a nodeset, so the
+* operating point holds it idle.
+.ic v(xch.xclosed.xcontrol.hit)=0
+
 * Each charge starts again from the operating point, so no hit sees the
 * baseline holder's residue of the one before.
 .control

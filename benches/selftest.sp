@@ -47,7 +47,10 @@ acontrol    [d_clk d_rst_n d_test_en d_hit d_lo7 d_lo6 d_lo5 d_lo4 d_lo3 d_lo2 d
 abridge_out [d_strobe d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_pass]
 +           [strobe_logic c7 c6 c5 c4 c3 c2 c1 c0 done pass] to_analog
 
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+* An input event reaches Icarus after the bridge delay, and an analog step
+* rejected inside that delay steps ngspice back behind Icarus. The delay is
+* 1 ps to keep that window short.
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * The co-simulation cannot step back, so its outputs carry no delay: with a
 * delay, an analog step accepted inside it leaves Icarus ahead of ngspice.
 .model selftest d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_cosim.vvp"] delay=0

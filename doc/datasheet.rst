@@ -47,7 +47,7 @@ csa         NMOS input of 43 mS, folded PMOS cascode, Rf 9.5 kOhm, Cf 0.473 pF  
 shaper      C1/C2 = 4.9 at a virtual ground at VBL, two 4.5 ns RC poles, holder,    0.46 mA
             reset transconductor, overload flag comparator at VOVL
 disc        NMOS pair with 750 ohm degeneration, steered-current hysteresis         0.16 mA
-wilkinson   R_W, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1:10      0.054 mA
+wilkinson   R_W, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1:10      0.084 mA
             rundown mirror in common centroid (drawn and extracted)
 rundown_cmp PMOS pair on C_W against VRD                                            0.038 mA
 wilk_ctrl   40 ns window ramp at GATE 0.2 V, hit and arm latches                    0.029 mA
@@ -372,7 +372,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117 by 68.9 um (8064 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 75ea0a2, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117.3 by 69.0 um (8084 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 75ea0a2, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 

@@ -3,7 +3,7 @@
 # ============================================================================
 
 # R_W length in um, set with the conversion gain
-set rw_length 101
+set rw_length 106
 
 # Devices sit in rows with their gates at the bottom. Each row sends its
 # drains and sources up, on metal1 stubs, to metal2 tracks in the channel
@@ -204,7 +204,7 @@ set rw_row $y
 
 # ---------------------------------------------------------------- resistors
 row 0.5 $rs_row {} {}
-resistor RS  0.69 110        {TAIL1 TAIL2}          g1
+resistor RS  0.69 55         {TAIL1 TAIL2}          g1
 
 row 0.5 $top_row {} {}
 resistor RDP 1.41 20         {VDD PASS_SRC}         c2
@@ -218,9 +218,9 @@ resistor RW  1.41 $rw_length {X SH}                 d
 # Common centroid: the output MRD in the middle of the ten diode units, which
 # turn their sources outwards, and a shorted dummy at each end of the mirror.
 row 0.5 $bias_row g2 a1
-fet MT1  nfet 5 4 2 IB {VSS TAIL1 VSS} viagl 100
+fet MT1  nfet 5 4 4 IB {VSS TAIL1 VSS TAIL1 VSS} viagl 100
 tap MT1 VSS
-fet MT2  nfet 5 4 2 IB {VSS TAIL2 VSS}
+fet MT2  nfet 5 4 4 IB {VSS TAIL2 VSS TAIL2 VSS}
 fet DUM1 nfet 2 4 1 VSS {VSS VSS}
 foreach name {MB1 MB2 MB3 MB4 MB5} {
     fet $name nfet 2 4 1 IB {VSS IB}
@@ -232,14 +232,14 @@ foreach name {MB6 MB7 MB8 MB9 MB10} {
 fet DUM2 nfet 2 4 1 VSS {VSS VSS}
 
 # ---------------------------------------------------------------- n-channel devices
-# input pair and mirror under their loads, standing sources under the pass
-# device, and the switches on C_W beside the capacitor and above MRD
+# input pair under its loads, then the mirror and the standing sources, and
+# the switches on C_W beside the capacitor
 row 0.5 $n_row a2 b1
 fet MIN1 nfet 4   0.5  2 VBL      {TAIL1 LOAD1 TAIL1} viagl 100
 tap MIN1 VSS
 fet MIN2 nfet 4   0.5  2 XS       {TAIL2 LOAD2 TAIL2}
-fet MN3  nfet 4   2    1 MIRROR   {VSS MIRROR}
-fet MN4  nfet 4   2    1 MIRROR   {VSS PG}
+fet MN3  nfet 4   2    2 MIRROR   {VSS MIRROR VSS}
+fet MN4  nfet 4   2    2 MIRROR   {VSS PG VSS}
 fet MSX  nfet 4   4    2 IB       {VSS X VSS}
 fet MSK  nfet 4   4    2 IB       {VSS STANDING VSS}
 fet MDD  nfet 4   1    1 DUMMY    {VSS DUMMY}
@@ -254,11 +254,11 @@ fet MRP  nfet 1   0.15 1 RUN_B    {RUNDOWN VDD}
 # ---------------------------------------------------------------- p-channel devices
 # MPASS and MCOPY side by side, one well for the row
 row 0.5 $p_row b2 c1
-fet ML1   pfet 6 1    1 LOAD1   {VDD LOAD1} viagl 100
+fet ML1   pfet 6 0.5  1 LOAD1   {VDD LOAD1} viagl 100
 tap ML1 VDD
-fet ML2   pfet 6 1    1 LOAD2   {VDD LOAD2}
-fet ML3   pfet 6 1    2 LOAD1   {VDD MIRROR VDD}
-fet ML4   pfet 6 1    2 LOAD2   {VDD PG VDD}
+fet ML2   pfet 6 0.5  1 LOAD2   {VDD LOAD2}
+fet ML3   pfet 6 0.5  2 LOAD1   {VDD MIRROR VDD}
+fet ML4   pfet 6 0.5  2 LOAD2   {VDD PG VDD}
 fet MPASS pfet 5 1    4 PG      {PASS_SRC X PASS_SRC X PASS_SRC}
 fet MCOPY pfet 5 1    4 PG      {COPY_SRC COPY COPY_SRC COPY COPY_SRC}
 fet MSI   pfet 8 0.15 1 INTEG_B {COPY CW}
@@ -269,8 +269,8 @@ rect nwell 0.1 [expr {$p_row - 0.4}] [expr {$row(x) - 0.2}] [expr {$p_row + 8 + 
 
 # ---------------------------------------------------------------- capacitors
 # right of the transistor rows; the C_W top plate leaves near the switches
-mim CINT 22.2 68.5 [expr {$track(a2,VBL) + 13.4}] CW  VSS a2 -1 -9.8
-mim CPG  15   91.5 [expr {$track(c2,PG) - 9.8}]   PGZ VDD c2  1 0
+mim CINT 22.2 73.1  [expr {$track(a2,VBL) + 13.4}] CW  VSS a2 -1 -9.8
+mim CPG  15   96.1  [expr {$track(c2,PG) - 9.8}]   PGZ VDD c2  1 0
 
 # ---------------------------------------------------------------- risers
 # Risers keep 1.34 um from the metal3 of a capacitor (capm.11), so the last
@@ -279,21 +279,21 @@ riser TAIL1     3.0  {g1 a1 b1}
 riser LOAD1     4.0  {b1 b2 c1}
 riser LOAD2     6.2  {b1 b2 c1}
 riser TAIL2     7.0  {g1 a1 b1}
-riser MIRROR    9.2  {a2 b1 c1}
-riser PG        13.4 {b1 b2 c1 c2}
-riser X         16.4 {d c1 b1}
-riser PASS_SRC  21.5 {c1 c2}
-riser IB        22.0 {g2 a1 a2}
-riser COPY_SRC  28.6 {c1 c2}
-riser DUMMY     35.0 {a2 b1 c1}
-riser VDD       37.8 {b1 c1 c2}
-riser INTEG     38.8 {a2 b2}
-riser RUN       39.8 {a2 b2}
-riser INTEG_B   41.0 {a2 b1 b2 c1}
-riser RUN_B     43.0 {a2 b1 c1}
-riser CW        46.0 {a2 b1 c1}
-riser RUNDOWN   53.8 {a1 b1}
-riser VSS       54.9 {g2 a1 a2 b1}
+riser MIRROR    12.9 {a2 b1 c1}
+riser PG        14.6 {b1 b2 c1 c2}
+riser PASS_SRC  18.5 {c1 c2}
+riser X         24.0 {d c1 b1}
+riser COPY_SRC  25.6 {c1 c2}
+riser IB        26.6 {g2 a1 a2}
+riser DUMMY     41.2 {a2 b1 c1}
+riser INTEG     43.6 {a2 b2}
+riser INTEG_B   44.9 {a2 b1 b2 c1}
+riser RUN       45.9 {a2 b2}
+riser VDD       48.1 {b1 c1 c2}
+riser RUN_B     49.1 {a2 b1 c1}
+riser CW        50.4 {a2 b1 c1}
+riser RUNDOWN   58.4 {a1 b1}
+riser VSS       59.5 {g2 a1 a2 b1}
 
 # ---------------------------------------------------------------- ports
 pin VBL   -0.6  a2
@@ -302,12 +302,12 @@ pin IB    -0.6  g2
 pin VSS   -0.6  a1
 pin VDD   -0.6  c2
 pin X      1.0  d
-pin SH   106.4  d
-pin VCL   47.3  b1
-pin CLAMP 49.4  a2
-pin INTEG 38.8  a2 0
-pin RUN   39.8  a2 0
-pin CW    46.0  a2 0
+pin SH   111.4  d
+pin VCL   51.9  b1
+pin CLAMP 54.0  a2
+pin INTEG 43.6  a2 0
+pin RUN   45.9  a2 0
+pin CW    50.4  a2 0
 
 # ---------------------------------------------------------------- tracks
 foreach key [array names reach] {

@@ -35,17 +35,17 @@ C {devices/opin.sym} 3800 -300 0 0 {name=p7 lab=CW}
 C {devices/iopin.sym} 3800 -480 0 0 {name=p11 lab=X}
 T {SH 1.00 V idle, 0.56 V at 200 fC; VBL 1.00 V; VCL 0.40 V} -580 60 0 0 0.2 0.2 {}
 T {loop break: the channel ties XS to X} -580 90 0 0 0.2 0.2 {}
-T {idle supply 54 uA including IB} -580 120 0 0 0.2 0.2 {}
+T {idle supply 84 uA including IB} -580 120 0 0 0.2 0.2 {}
 N -600 -900 3800 -900 {lab=VDD}
 N -600 900 3800 900 {lab=VSS}
 N -550 250 3500 250 {lab=VSS}
 N -550 250 -550 900 {lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 1 {name=ML1 W=6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 1 {name=ML1 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -700 0 0 {name=l1 sig_type=std_logic lab=VDD}
 N 80 -900 80 -730 {lab=VDD}
-T {diode load 6/1} -60 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=ML3 W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode load 6/0.5, short for the mirror pole} -60 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=ML3 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N 320 -900 320 -730 {lab=VDD}
 T {1:2 mirror,
@@ -57,17 +57,17 @@ N 80 -640 200 -640 {lab=LOAD1}
 N 80 -670 80 -640 {lab=LOAD1}
 N 80 -640 80 -500 {lab=LOAD1}
 C {devices/lab_pin.sym} 80 -640 0 0 {name=l3 sig_type=std_logic lab=LOAD1}
-T {LOAD1 0.64 V} -100 -600 0 0 0.2 0.2 {layer=8}
+T {LOAD1 0.68 V} -100 -600 0 0 0.2 0.2 {layer=8}
 
-C {sky130_fd_pr/pfet_01v8.sym} 520 -700 0 1 {name=ML4 W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -700 0 1 {name=ML4 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -700 0 0 {name=l4 sig_type=std_logic lab=VDD}
 N 500 -900 500 -730 {lab=VDD}
 T {output pull-up,
-10 uA} 520 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -700 0 0 {name=ML2 W=6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+20 uA} 520 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -700 0 0 {name=ML2 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -700 0 1 {name=l5 sig_type=std_logic lab=VDD}
 N 740 -900 740 -730 {lab=VDD}
-T {diode load 6/1} 760 -770 0 0 0.2 0.2 {}
+T {diode load 6/0.5, short for the mirror pole} 760 -770 0 0 0.2 0.2 {}
 N 540 -700 620 -700 {lab=LOAD2}
 N 620 -700 700 -700 {lab=LOAD2}
 N 620 -700 620 -640 {lab=LOAD2}
@@ -75,7 +75,7 @@ N 620 -640 740 -640 {lab=LOAD2}
 N 740 -670 740 -640 {lab=LOAD2}
 N 740 -640 740 -500 {lab=LOAD2}
 C {devices/lab_pin.sym} 740 -640 0 1 {name=l6 sig_type=std_logic lab=LOAD2}
-T {LOAD2 0.64 V} 760 -600 0 0 0.2 0.2 {layer=8}
+T {LOAD2 0.68 V} 760 -600 0 0 0.2 0.2 {layer=8}
 
 C {sky130_fd_pr/nfet_01v8.sym} 60 -470 0 0 {name=MIN1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -470 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -91,14 +91,14 @@ N 80 -440 80 -410 {lab=TAIL1}
 N 80 -410 420 -410 {lab=TAIL1}
 N 420 -410 420 -390 {lab=TAIL1}
 C {devices/lab_pin.sym} 80 -410 0 0 {name=l10 sig_type=std_logic lab=TAIL1}
-C {sky130_fd_pr/res_high_po.sym} 420 -360 0 0 {name=RS W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -360 0 0 {name=RS W=0.69 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -360 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {52 kOhm, sets loop Gm} 510 -405 0 0 0.2 0.2 {}
+T {26 kOhm, sets loop Gm} 510 -405 0 0 0.2 0.2 {}
 N 420 -330 420 -310 {lab=TAIL2}
 N 420 -310 740 -310 {lab=TAIL2}
 N 740 -310 740 -440 {lab=TAIL2}
 C {devices/lab_pin.sym} 740 -310 0 1 {name=l12 sig_type=std_logic lab=TAIL2}
-T {TAIL1, TAIL2 0.30 V} 560 -300 0 0 0.2 0.2 {layer=8}
+T {TAIL1, TAIL2 0.28 V} 560 -300 0 0 0.2 0.2 {layer=8}
 
 N 320 -670 320 -250 {lab=MIRROR}
 N 320 -250 320 -230 {lab=MIRROR}
@@ -106,11 +106,11 @@ N 320 -250 410 -250 {lab=MIRROR}
 N 410 -250 410 -200 {lab=MIRROR}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l13 sig_type=std_logic lab=MIRROR}
 T {MIRROR 0.76 V} 150 -290 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 1 {name=MN3 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 1 {name=MN3 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 320 -170 320 250 {lab=VSS}
 T {mirror diode} 200 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=MN4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=MN4 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N 500 -170 500 250 {lab=VSS}
 T {output pull-down, L 2 for gain} 520 -150 0 0 0.2 0.2 {}
@@ -165,9 +165,9 @@ N 1400 -590 1400 -480 {lab=X}
 N 1400 -480 1400 -400 {lab=X}
 C {devices/lab_pin.sym} 1400 -480 0 0 {name=l26 sig_type=std_logic lab=X}
 T {X 1.00 V, held at VBL} 1160 -455 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 1400 -370 0 0 {name=RW W=1.41 L=101 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -370 0 0 {name=RW W=1.41 L=106 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -370 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {R_W 23.3 kOhm, L from
+T {R_W 24.5 kOhm, L from
 the tt linearity run} 1150 -420 0 0 0.2 0.2 {}
 N 1400 -340 1400 -300 {lab=SH}
 C {devices/lab_pin.sym} 1400 -300 0 0 {name=l28 sig_type=std_logic lab=SH}
@@ -414,19 +414,19 @@ N 1120 540 1160 540 {lab=IB}
 N 1160 540 1160 680 {lab=IB}
 N 1120 630 1120 900 {lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MT1 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MT1 W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l73 sig_type=std_logic lab=VSS}
 N 1280 600 1280 680 {lab=IB}
 N 1320 570 1320 520 {lab=TAIL1}
 C {devices/lab_pin.sym} 1320 520 0 1 {name=l74 sig_type=std_logic lab=TAIL1}
 N 1320 630 1320 900 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MT2 W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MT2 W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l75 sig_type=std_logic lab=VSS}
 N 1420 600 1420 680 {lab=IB}
 N 1460 570 1460 520 {lab=TAIL2}
 C {devices/lab_pin.sym} 1460 520 0 1 {name=l76 sig_type=std_logic lab=TAIL2}
 N 1460 630 1460 900 {lab=VSS}
-T {tails 5 uA each} 1260 470 0 0 0.2 0.2 {}
+T {tails 10 uA each, slew into PG} 1260 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=MSX W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 600 0 1 {name=l77 sig_type=std_logic lab=VSS}
 N 1680 600 1680 680 {lab=IB}

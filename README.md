@@ -120,7 +120,7 @@ The leaf cells run at the operating points below (tt, from the block benches and
 | csa | NMOS input 43 mS at 2.09 mA, folded PMOS cascode at 0.23 mA, Rf 9.5 kOhm, Cf 0.473 pF, RC-filtered mirror gates, cascode gate filter 7.2 pF | about 2.4 mA (fold source 2.32 mA) |
 | shaper | C1/C2 = 4.9 around a virtual ground at VBL, R1 C1 and R_o C_o poles of 4.5 ns, two-stage amplifier, baseline holder of about 3 us, reset transconductor, overload flag comparator on the amplifier's output at VOVL | 0.46 mA |
 | disc | NMOS pair of 48 um2 devices with 750 ohm source degeneration, resistor loads, steered-current hysteresis of 3.0 mV, two gain stages | 0.16 mA |
-| wilkinson | R_W 23.3 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 in common centroid, drawn and extracted | 0.054 mA |
+| wilkinson | R_W 24.5 kOhm, V-I loop with a PMOS pass device and its copy, C_W 1 pF, 1 uA rundown mirror at 1:10 in common centroid, drawn and extracted | 0.084 mA |
 | rundown_cmp | PMOS pair on C_W against VRD, 7 ns at 1 mV/ns | 0.038 mA |
 | wilk_ctrl | 40 ns window ramp at GATE 0.2 V, hit and arm latches | 0.029 mA |
 | bias | pfet mirror copies of IREF, VCL 0.40 V, VRD 0.38 V and VOVL 0.30 V, the restore's bias, power-on reset at 4 us | 0.079 mA |
