@@ -4,53 +4,53 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the model bench's block fits at tt on commit 206146d. The
+// The defaults are the model bench's block fits at tt on commit 3cc5dfd. The
 // model bench writes each corner's own fits and passes them in as parameters.
 
 module goslope_model #(
     // csa
-    parameter real CF_F             = 0.426e-12,  // feedback capacitor, F
-    parameter real TAU_F_NS         = 3.96,       // Rf Cf, ns
-    parameter real TAU_CSA_NS       = 3.96,       // loop rise, ns
-    parameter real V_CSA_MAX_V      = 0.85,       // CSA output swing at its upper limit, V
+    parameter real CF_F             = 0.399e-12,  // feedback capacitor, F
+    parameter real TAU_F_NS         = 3.933,      // Rf Cf, ns
+    parameter real TAU_CSA_NS       = 3.934,      // loop rise, ns
+    parameter real V_CSA_MAX_V      = 1.028,      // CSA output swing at its upper limit, V
 
     // shaper and holder
-    parameter real G_SHAPER         = 4.56,       // OUT_SH swing per CSA swing, V/V
-    parameter real TAU_1_NS         = 5.06,       // first pole, ns
-    parameter real TAU_2_NS         = 5.05,       // second pole, ns
-    parameter real TAU_HOLD_NS      = 4740.0,     // baseline holder, ns
+    parameter real G_SHAPER         = 4.272,      // OUT_SH swing per CSA swing, V/V
+    parameter real TAU_1_NS         = 4.633,      // first pole, ns
+    parameter real TAU_2_NS         = 4.65,       // second pole, ns
+    parameter real TAU_HOLD_NS      = 4686.7,     // baseline holder, ns
     parameter real VBL_V            = 1.0,        // baseline, V
-    parameter real A_OUT            = 0.84,       // OUT_SH swing per amplifier output swing, V/V
-    parameter real V_AMP_LOW_V      = 0.0,        // amplifier output at its lower limit, V
-    parameter real STORED_MAX_V     = 2.99,       // most the summing node holds, at OUT_SH scale, V
+    parameter real A_OUT            = 0.849,      // OUT_SH swing per amplifier output swing, V/V
+    parameter real V_AMP_LOW_V      = -0.0006,    // amplifier output at its lower limit, V
+    parameter real STORED_MAX_V     = 2.887,      // most the summing node holds, at OUT_SH scale, V
 
     // overload restore
-    parameter real V_FLAG_V         = 0.30,       // amplifier output that sets the flag, V
-    parameter real T_RESTORE_NS     = 300.0,      // reset transconductor on time, ns
-    parameter real TAU_RESET_NS     = 30.0,       // OUT_SH settling with the reset on, ns
-    parameter real SLEW_RESET_V_NS  = 0.003,      // amplifier output slew with the reset on, V/ns
+    parameter real V_FLAG_V         = 0.3,        // amplifier output that sets the flag, V
+    parameter real T_RESTORE_NS     = 297.7,      // reset transconductor on time, ns
+    parameter real TAU_RESET_NS     = 112.1,      // OUT_SH settling with the reset on, ns
+    parameter real SLEW_RESET_V_NS  = 0.003753,   // amplifier output slew with the reset on, V/ns
 
     // disc
     parameter real THR_V            = 0.9785,     // THR pin, V
-    parameter real DISC_OFFSET_V    = -0.0002,    // centre of the two levels above THR, V
-    parameter real HYST_V           = 0.0030,     // hysteresis, V
-    parameter real T_DISC_NS        = 3.69,       // delay after the firing level, ns
+    parameter real DISC_OFFSET_V    = -0.0001856, // centre of the two levels above THR, V
+    parameter real HYST_V           = 0.003046,   // hysteresis, V
+    parameter real T_DISC_NS        = 3.677,      // delay after the firing level, ns
 
     // wilkinson and its control
-    parameter real T_OUT_NS         = 0.46,       // DISC to OUT rising, ns
-    parameter real T_ARM_NS         = 0.43,       // DISC to the window opening, ns
-    parameter real WINDOW_NS        = 40.6,       // integration window, ns
-    parameter real K_VI_PER_NS      = 0.0348,     // C_W rise per V ns of VBL - OUT_SH, 1/ns
-    parameter real V_PEDESTAL_V     = 0.0189,     // C_W lift of a window with no signal, V
-    parameter real V_CW_MAX_V       = 1.3,        // C_W above its clamp at its upper limit, V
-    parameter real RUNDOWN_V_PER_NS = 0.000909,   // C_W fall in the rundown, V/ns
+    parameter real T_OUT_NS         = 0.4563,     // DISC to OUT rising, ns
+    parameter real T_ARM_NS         = 0.4282,     // DISC to the window opening, ns
+    parameter real WINDOW_NS        = 40.56,      // integration window, ns
+    parameter real K_VI_PER_NS      = 0.03493,    // C_W rise per V ns of VBL - OUT_SH, 1/ns
+    parameter real V_PEDESTAL_V     = 0.01591,    // C_W lift of a window with no signal, V
+    parameter real V_CW_MAX_V       = 0.9281,     // C_W above its clamp at its upper limit, V
+    parameter real RUNDOWN_V_PER_NS = 0.0009053,  // C_W fall in the rundown, V/ns
     parameter real V_TRIP_V         = -0.0279,    // C_W at the comparator's edge, from the clamp, V
-    parameter real T_CMP_NS         = 0.39,       // comparator edge to OUT falling, ns
+    parameter real T_CMP_NS         = 0.3948,     // comparator edge to OUT falling, ns
 
     // inject
     parameter real C_INJ_F          = 105.1e-15,  // injection capacitor, F
     parameter real STEP_V           = 1.0,        // INJ_HI - INJ_LO, V
-    parameter real T_EDGE_NS        = 0.09,       // driver edge, ns
+    parameter real T_EDGE_NS        = 0.09293,    // driver edge, ns
 
     parameter real STEP_NS          = 0.02        // integration step, ns
 ) (
