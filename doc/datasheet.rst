@@ -306,7 +306,7 @@ Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` o
      - 115.9
      - 75ea0a2, schematic blocks, extracted core
 
-The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 05fc048, at tt.
+The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 3cc5dfd, at tt.
 
 .. image:: enc_temperature.png
 
@@ -314,25 +314,25 @@ The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow
 
 .. image:: width_line.png
 
-The ENC at 105 C, split by source, is given in the table below. It comes from ``make noise-split`` on commit 065363e, a run of the noise bench at tt and 105 C that keeps each device's share of the output noise (.noise with its per-device listing); goslope/noise.py sums the shares of each group and turns each into electrons with the bench's own volts per electron. The shares add in quadrature to the total.
+The ENC at 105 C, split by source, is given in the table below. It comes from ``make noise-split`` on commit 3cc5dfd, a run of the noise bench at tt and 105 C that keeps each device's share of the output noise (.noise with its per-device listing); goslope/noise.py sums the shares of each group and turns each into electrons with the bench's own volts per electron. The shares add in quadrature to the total.
 
 ============================================= ========
 Source                                        ENC (e)
 ============================================= ========
-50 ohm source                                 1110
-csa input device, thermal                     1010
-csa input device, flicker                     691
-csa input device, gate and body resistance    176
-Rf                                            762
-fold source and its degeneration              397
-rest of the csa                               407
-shaper (input pair, R1, loads, holder)        1289
-R_W                                           48
-rest of the Wilkinson core                    304
-bias                                          217
-other blocks                                  137
-bench sources                                 113
-total                                         2345
+50 ohm source                                 1116
+csa input device, thermal                     1015
+csa input device, flicker                     689
+csa input device, gate and body resistance    177
+Rf                                            761
+fold source and its degeneration              399
+rest of the csa                               410
+shaper (input pair, R1, loads, holder)        1301
+R_W                                           54
+rest of the Wilkinson core                    266
+bias                                          225
+other blocks                                  140
+bench sources                                 114
+total                                         2354
 ============================================= ========
 
 The shaper's own devices give the largest share, above the 50 ohm source, so a further step of ENC lies in the shaper's input pair and R1 rather than in the csa. The attempts that brought the ENC at 105 C from 2420 e to 2345 e at tt are recorded in doc/design_failures.rst.
@@ -350,7 +350,7 @@ fast_hot   250.5         249.5        0.39         231             0.08
 
 The shaper loop with the reset transconductor engaged keeps 53.2 degrees of phase margin at slow_cold and more at the other corners (shaper_reset_stability). The restore, the flag comparator and VOVL add about 15 uW, and the channel draws 5.664 mW at tt.
 
-The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.42 ns (run on commit 065363e). A 100-sample offset run at slow_cold, on the circuits of commit fd76ba5 before the raised Rf, gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us, the 100 fC width against its delay after a 2 pC hit, and random hits up to 1 MHz) are in doc/model_records.rst.
+The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.28 ns (run on commit 3cc5dfd). A 100-sample offset run at slow_cold, on the circuits of commit fd76ba5 before the raised Rf, gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us, the 100 fC width against its delay after a 2 pC hit, and random hits up to 1 MHz) are in doc/model_records.rst.
 
 5 Self-test
 -----------
@@ -542,4 +542,4 @@ The splitter's own bench (benches/ref_split.sp, run outside CI at the three corn
 8 Open items
 ------------
 
-Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Eight items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, no octal bench runs the self-test, whose return stroke reaches all eight channels at once, and no octal bench gives a channel a second hit while its own THR tap is still recovering from its discriminator's kick. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1289 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.
+Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Eight items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, no octal bench runs the self-test, whose return stroke reaches all eight channels at once, and no octal bench gives a channel a second hit while its own THR tap is still recovering from its discriminator's kick. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1301 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.

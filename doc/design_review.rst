@@ -43,6 +43,8 @@ The channel plan was reviewed by hand calculation before design work, and again 
 25 DAC full scale short of 50 fC at fast_hot            minor     R_T 12.3 kOhm, from the gain measured at fast_hot     dac_range at every corner
 26 new limits files land into LOCK FAIL                 blocking  both locked files copied unchanged in the first       signoff's lock check
                                                                   commit of the overload work
+27 V-I loop slews through the shaper's edge at ff and   blocking  loop tails at 10 uA with 26 kOhm degeneration and     linearity_cold at -40 C, each
+   -40 C, linearity 2.34%                                         short diode loads                                     supply, every process corner
 R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity
 R2 self-test wraps a long count or waits for ever       held      as row 14                                             logic_bench
 R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop
