@@ -111,6 +111,8 @@ Count clock       160 MHz
 
 The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 105 C, res and cap low).
 
+The startup row is taken with VDD ramped in 1 us while the references are already up, and the first hit 9 us after the supply is up. After a slower ramp, such as 200 us, the shaper's baseline takes tens of microseconds to return to VBL at the slow corners, and hits in that time come out short or give no output. The power-on reset acts from a discharged start. After a short loss of supply, such as 10 us, it does not fire again, and OUT can pulse with no hit while the supply falls and returns.
+
 4 Electrical characteristics
 ----------------------------
 

@@ -45,6 +45,9 @@ The channel plan was reviewed by hand calculation before design work, and again 
                                                                   commit of the overload work
 27 V-I loop slews through the shaper's edge at ff and   blocking  loop tails at 10 uA with 26 kOhm degeneration and     linearity_cold at -40 C, each
    -40 C, linearity 2.34%                                         short diode loads                                     supply, every process corner
+28 start-up after a 200 us ramp or a 10 us supply loss minor     the datasheet states the startup row's ramp and wait, no bench; the datasheet's
+                                                                  and that the power-on reset acts from a discharged    operating conditions
+                                                                  start
 R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity
 R2 self-test wraps a long count or waits for ever       held      as row 14                                             logic_bench
 R3 V-I loop margin at idle, where its gain is lowest    held      as row 15                                             gm_loop

@@ -130,6 +130,8 @@ The leaf cells run at the operating points below (tt, from the block benches and
 | thr_dac | IDAC into a cascoded diode of 200 units of 50 nA, bit k sinking 2^k units steered by CODEk to THR or into VBL, R_T 12.3 kOhm from VBL, in the octal | 10 uA, and 12.75 uA from VBL |
 | thr_bus | C_BUS 5.06 pF, and for each channel R_ISO 99.9 kOhm and C_LOC 2.01 pF, in the octal | none |
 
+The startup row is taken with VDD ramped in 1 us while the references are already up, and the first hit 9 us after the supply is up. After a slower ramp, such as 200 us, the shaper's baseline takes tens of microseconds to return to VBL at the slow corners, and hits in that time come out short or give no output. The power-on reset acts from a discharged start. After a short loss of supply, such as 10 us, it does not fire again, and OUT can pulse with no hit while the supply falls and returns.
+
 The channel benches were also run outside CI at four crossings of the ranges (`make -j4 crossings`, recorded in doc/crossings.rst, with the csa_op row among them). Every figure holds there, the peaking time at ff, 1.98 V, 105 C with res and cap high included (17.28 ns against 18 ns, run on commit 3cc5dfd), and the overload and return-stroke benches give at most 0.39% there. A 100-sample offset run at slow_cold (`make offset-cold`) gave 0.86 fC sigma on the circuits of commit fd76ba5, before the raised Rf, recorded there too.
 
 The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review of the plan with its covering runs is in doc/design_review.rst.
