@@ -116,7 +116,7 @@ The startup row is taken with VDD ramped in 1 us while the references are alread
 4 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 75ea0a2, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
+Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` on a clean clone of commit 2c0095d, whose verdict was SIGNOFF PASS. The channel rows simulate eight blocks from their schematics and the Wilkinson core from its extracted layout, the model row compares the real-number model with those transistors, and the logic rows come from Icarus and the OpenROAD flow. Min and Max are taken over the corners where a row applies, and Typ is tt (at 27 C for ENC). The table is written by doc/results_table.py (``make tables``). The rows disc_hysteresis, overload_recovery, selftest_return, shaper_reset_stability, flag_margin, linearity_cold, enc_hot and csa_op are the project's own, and enc_stretch, time_walk and enc_hot_margin are stretch rows that are printed only.
 
 .. list-table::
    :header-rows: 1
@@ -129,186 +129,192 @@ Every figure below comes from one CI run, ``signoff run signoff/goslope.toml`` o
      - Run
    * - peaking_time
      - 18 ns or less
-     - 12.59
-     - 13.98
-     - 15.66
-     - 75ea0a2, schematic blocks, extracted core
+     - 12.39
+     - 13.78
+     - 15.46
+     - 2c0095d, schematic blocks, extracted core
    * - enc
      - 2500 e or less
-     - 2091
-     - 2091
-     - 2345
-     - 75ea0a2, schematic blocks, extracted core
+     - 2100
+     - 2100
+     - 2354
+     - 2c0095d, schematic blocks, extracted core
    * - threshold_offset
      - 1.5 fC or less
-     - 0.7141
-     - 0.7141
-     - 0.7141
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.737
+     - 0.737
+     - 0.737
+     - 2c0095d, schematic blocks, extracted core
    * - linearity
      - 2 % or less
-     - 0.7184
-     - 0.7184
-     - 1.622
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.244
+     - 0.3056
+     - 0.4131
+     - 2c0095d, schematic blocks, extracted core
    * - double_pulse
      - 5 % or less
-     - 0.9759
-     - 1.192
-     - 1.295
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.9958
+     - 1.075
+     - 1.075
+     - 2c0095d, schematic blocks, extracted core
    * - self_test
      - 2 counts or less
      - 0
      - 0
-     - 0
-     - 75ea0a2, schematic blocks, extracted core
+     - 1
+     - 2c0095d, schematic blocks, extracted core
    * - power
      - 6 mW or less
-     - 5.664
-     - 5.664
-     - 5.664
-     - 75ea0a2, schematic blocks, extracted core
+     - 5.723
+     - 5.723
+     - 5.723
+     - 2c0095d, schematic blocks, extracted core
    * - conversion_gain
      - 1.35 to 1.65 ns/fC
-     - 1.574
-     - 1.574
-     - 1.574
-     - 75ea0a2, schematic blocks, extracted core
+     - 1.557
+     - 1.557
+     - 1.557
+     - 2c0095d, schematic blocks, extracted core
    * - function
      - 100 to 300 ns
-     - 245.8
-     - 247.1
-     - 250.4
-     - 75ea0a2, schematic blocks, extracted core
+     - 226.4
+     - 240.6
+     - 252
+     - 2c0095d, schematic blocks, extracted core
    * - csa_stability
      - 45 deg or more
      - 100.8
      - 106.1
      - 107.4
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - shaper_stability
      - 45 deg or more
      - 53.3
      - 57.18
      - 63.75
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - holder_stability
      - 45 deg or more
-     - 87.72
-     - 88.18
-     - 88.59
-     - 75ea0a2, schematic blocks, extracted core
+     - 87.67
+     - 88.14
+     - 88.57
+     - 2c0095d, schematic blocks, extracted core
    * - gm_stability
      - 45 deg or more
-     - 63.12
-     - 70.54
-     - 79.09
-     - 75ea0a2, schematic blocks, extracted core
+     - 67.18
+     - 75.41
+     - 84.14
+     - 2c0095d, schematic blocks, extracted core
    * - startup
      - 5 % or less
-     - 0.5137
-     - 1.181
-     - 2.498
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.2725
+     - 0.655
+     - 2.567
+     - 2c0095d, schematic blocks, extracted core
    * - model_agreement
      - 3 % or less
-     - 0.2418
-     - 1.888
-     - 2.667
-     - 75ea0a2, model against the schematic blocks and extracted core
+     - 1.186
+     - 1.297
+     - 1.353
+     - 2c0095d, model against the schematic blocks and extracted core
    * - logic_bench
      - 0 failures
      - 0
      - 0
      - 0
-     - 75ea0a2, Icarus, around the model
+     - 2c0095d, Icarus, around the model
    * - logic_reset
      - 0 outputs
      - 0
      - 0
      - 0
-     - 75ea0a2, Icarus
+     - 2c0095d, Icarus
    * - setup_slack
      - 0 ns or more
      - 0.5501
      - 0.5501
      - 0.5501
-     - 75ea0a2, OpenROAD flow, routed
+     - 2c0095d, OpenROAD flow, routed
    * - hold_slack
      - 0 ns or more
      - 0.1612
      - 0.1612
      - 0.1612
-     - 75ea0a2, OpenROAD flow, routed
+     - 2c0095d, OpenROAD flow, routed
    * - route_violations
      - 0 violations
      - 0
      - 0
      - 0
-     - 75ea0a2, OpenROAD flow, routed
+     - 2c0095d, OpenROAD flow, routed
    * - enc_stretch
      - 1500 e or less
-     - 2091
-     - 2091
-     - 2345
-     - 75ea0a2, schematic blocks, extracted core
+     - 2100
+     - 2100
+     - 2354
+     - 2c0095d, schematic blocks, extracted core
    * - time_walk
      - 6 ns or less
-     - 4.415
-     - 5.125
-     - 6.459
-     - 75ea0a2, schematic blocks, extracted core
+     - 4.335
+     - 5.071
+     - 6.395
+     - 2c0095d, schematic blocks, extracted core
    * - disc_hysteresis
      - 2 to 4 mV
-     - 2.695
+     - 2.696
      - 3.039
-     - 3.409
-     - 75ea0a2, schematic blocks, extracted core
+     - 3.408
+     - 2c0095d, schematic blocks, extracted core
    * - overload_recovery
      - 5 % or less
-     - 0.0912
-     - 0.0912
-     - 1.255
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.1326
+     - 0.361
+     - 1.231
+     - 2c0095d, schematic blocks, extracted core
    * - selftest_return
      - 5 % or less
-     - 0.07569
-     - 0.1167
-     - 0.2112
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.07371
+     - 0.1186
+     - 0.2363
+     - 2c0095d, schematic blocks, extracted core
    * - shaper_reset_stability
      - 45 deg or more
-     - 53.24
+     - 53.25
      - 57.13
      - 63.71
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - flag_margin
      - 50 mV or more
-     - 59.33
-     - 74.12
-     - 108.9
-     - 75ea0a2, schematic blocks, extracted core
+     - 59.14
+     - 74.55
+     - 110
+     - 2c0095d, schematic blocks, extracted core
+   * - linearity_cold
+     - 2 % or less
+     - 0.2256
+     - see the corners
+     - 0.8016
+     - 2c0095d, schematic blocks, extracted core
    * - enc_hot
      - 2500 e or less
-     - 2319
+     - 2325
      - see the corners
-     - 2439
-     - 75ea0a2, schematic blocks, extracted core
+     - 2452
+     - 2c0095d, schematic blocks, extracted core
    * - enc_hot_margin
      - 2375 e or less
-     - 2345
+     - 2354
      - see the corners
-     - 2345
-     - 75ea0a2, schematic blocks, extracted core
+     - 2354
+     - 2c0095d, schematic blocks, extracted core
    * - csa_op
      - 50 mV or more
      - 69.85
      - 115.9
      - 115.9
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
 
-The shaper amplifier's lowest output at 200 fC is 0.374 V at tt, 0.429 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 74, 109 and 59 mV. ENC against temperature and the curves below come from ``make plots`` on commit 3cc5dfd, at tt.
+The shaper amplifier's lowest output at 200 fC is 0.375 V at tt, 0.430 V at slow_cold and 0.333 V at fast_hot (linearity bench, amp_low_v), above the 0.25 V that its output stage needs and above the overload flag level VOVL (0.300, 0.320 and 0.274 V) by the flag_margin row's 75, 110 and 59 mV. The linearity_cold row runs the same bench at -40 C and each supply at every process corner, and its worst case is 0.80% with fast transistors at 1.62 V. ENC against temperature and the curves below come from ``make plots`` on commit 3cc5dfd, at tt.
 
 .. image:: enc_temperature.png
 
@@ -337,7 +343,7 @@ bench sources                                 114
 total                                         2354
 ============================================= ========
 
-The shaper's own devices give the largest share, above the 50 ohm source, so a further step of ENC lies in the shaper's input pair and R1 rather than in the csa. The attempts that brought the ENC at 105 C from 2420 e to 2345 e at tt are recorded in doc/design_failures.rst.
+The shaper's own devices give the largest share, above the 50 ohm source, so a further step of ENC lies in the shaper's input pair and R1 rather than in the csa. The attempts that brought the ENC at 105 C from 2420 e to 2345 e at tt, and the V-I loop's speed-up that raised it to 2354 e, are recorded in doc/design_failures.rst.
 
 A hit far above 200 fC drives the shaper amplifier's output to its lower rail, and the charge that C2 cannot take then is lost, so without a remedy OUT_SH would settle about 0.2 V above VBL and only the holder would remove it, over microseconds. The restore block takes the shaper's overload flag, which is set when the amplifier's output falls below VOVL. Once the window has closed and DISC is low, it runs the shaper's reset transconductor for about 300 ns (298 ns at tt), which brings OUT_SH back to VBL, and then clears the flag. A positive pulse, such as the self-test's return stroke, never sets the flag. The table below gives the overload and return-stroke benches of the same CI run. The overload bench takes a 100 fC hit 2 us after a 2 pC hit and prints its width only when the 2 pC hit gave exactly one OUT pulse. The return-stroke bench runs a whole self-test, whose stroke gives no OUT pulse, and then a 100 fC hit about 2 us after the stroke.
 
@@ -345,12 +351,12 @@ A hit far above 200 fC drives the shaper amplifier's output to its lower rail, a
 Corner     Lone 100 fC   After 2 pC   Change       Stroke above    After the
            width (ns)    (ns)         (%)          VBL (mV)        stroke (%)
 ========== ============= ============ ============ =============== ============
-tt         247.1         247.4        0.09         250             0.12
-slow_cold  245.7         248.8        1.26         255             0.21
-fast_hot   250.5         249.5        0.39         231             0.08
+tt         240.6         241.5        0.36         247             0.12
+slow_cold  226.3         229.1        1.23         252             0.24
+fast_hot   252.0         252.3        0.13         228             0.07
 ========== ============= ============ ============ =============== ============
 
-The shaper loop with the reset transconductor engaged keeps 53.2 degrees of phase margin at slow_cold and more at the other corners (shaper_reset_stability). The restore, the flag comparator and VOVL add about 15 uW, and the channel draws 5.664 mW at tt.
+The shaper loop with the reset transconductor engaged keeps 53.2 degrees of phase margin at slow_cold and more at the other corners (shaper_reset_stability). The restore, the flag comparator and VOVL add about 15 uW, and the channel draws 5.723 mW at tt.
 
 The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105 C and 1.62 V, and passives high against tt and ff) were run outside CI and are recorded in doc/crossings.rst. Every figure holds there, and the peaking time at ff, 1.98 V, 105 C with res and cap high, the closest case, is 17.28 ns (run on commit 3cc5dfd). A 100-sample offset run at slow_cold, on the circuits of commit fd76ba5 before the raised Rf, gave 0.86 fC sigma. The model's long records (width from 5 to 400 fC, pulse pairs from 200 ns to 5 us, the 100 fC width against its delay after a 2 pC hit, and random hits up to 1 MHz) are in doc/model_records.rst.
 
@@ -359,14 +365,14 @@ The crossings of the ranges (ss at -40 C and 1.62 V with passives low, ff at 105
 
 With TEST_EN high, the logic synchronises TEST_EN, clears COUNT, DONE and PASS, waits 16 cycles and raises STROBE. The injection driver then steps the top plate of C_inj from INJ_HI to INJ_LO, so about 100 fC of electrons reach IN. The logic counts the cycles while HIT is high and raises DONE when HIT falls, with PASS high when the count lies inside the window. STROBE falls 16 cycles after DONE, which injects the opposite charge and gives no hit. A count that reaches 255 saturates and never passes, and a test in which no hit begins within 255 cycles of STROBE ends with PASS low.
 
-The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 75ea0a2.
+The self-test row compares the test-mode count for a 100 fC injection with the count for a bench injection of the same charge, with the logic in d_cosim. The table below gives both counts in the CI run of commit 2c0095d.
 
 ========== ============ ===========
 Corner     Bench count  Test count
 ========== ============ ===========
-tt         39           39
-slow_cold  43           43
-fast_hot   36           36
+tt         38           38
+slow_cold  40           39
+fast_hot   37           36
 ========== ============ ===========
 
 The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copies of the real-number model: a healthy channel, one whose rundown mirror runs at a tenth of its current, and one whose shaper passes nothing. Its 19 named checks cover the healthy test and its STROBE timing, counts at WIN_LO, WIN_HI, WIN_HI + 1 and WIN_LO - 1, a weak mirror that saturates the count and never passes, a hit outside test mode, a dead channel that ends the test with PASS low, and RST_N asserted in the middle of a test. All 19 passed in that run. The reset bench checks that no output is X or Z after reset.
@@ -374,7 +380,7 @@ The logic bench (rtl/selftest_tb.sv) runs the logic in Icarus around three copie
 6 Layout
 --------
 
-The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117.3 by 69.0 um (8084 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 75ea0a2, with 0.157%, 0.563% and 0.280% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
+The Wilkinson core (R_W, the V-I loop and its pass device, the gate-coupled copy, C_W, the clamp and the rundown mirror) is drawn by a Magic Tcl script, layout/wilkinson.tcl, with the kit's device generators. The 1:10 rundown mirror is in common centroid with a dummy at each end, and the V-I pass device and its copy sit side by side. The cell measures 117.3 by 69.0 um (8084 um2). Its own configuration, signoff/wilkinson.toml, passed DRC in KLayout and Magic, netgen LVS and its core_linearity row in the CI run of commit 2c0095d, with 0.053%, 0.045% and 0.243% at tt, slow_cold and fast_hot on the extracted core. The picture below is written by doc/plot_layout.py (``make layout-plot``).
 
 .. image:: wilkinson_layout.png
 
@@ -441,7 +447,7 @@ thr_dac     IDAC into a cascoded diode of 200 units of 50 nA; bit k sinks 2^k   
 thr_bus     C_BUS 5.06 pF; for each channel R_ISO 99.9 kOhm and C_LOC 2.01 pF       none
 =========== ======================================================================= ==========
 
-Every figure below comes from the CI run of commit 75ea0a2, ``signoff run signoff/octal.toml`` on a clean clone, whose verdict was SIGNOFF PASS. The octal benches (octal_pulse, crosstalk, octal_power and dac) bring every supply pin through a package pin of 1 nH and 0.1 ohm from the board supply and ground, to which the detectors return, and drive VBL, IREF, GATE and the CODE pins as the channel benches drive their pins. The channel blocks, the DAC, the splitter and the bus are simulated from their schematics and the Wilkinson core from its extracted layout. The table is written by doc/results_table.py. Min and Max are taken over the corners and samples, and Typ is tt.
+Every figure below comes from the CI run of commit 2c0095d, ``signoff run signoff/octal.toml`` on a clean clone, whose verdict was SIGNOFF PASS. The octal benches (octal_pulse, crosstalk, octal_power and dac) bring every supply pin through a package pin of 1 nH and 0.1 ohm from the board supply and ground, to which the detectors return, and drive VBL, IREF, GATE and the CODE pins as the channel benches drive their pins. The channel blocks, the DAC, the splitter and the bus are simulated from their schematics and the Wilkinson core from its extracted layout. The table is written by doc/results_table.py. Min and Max are taken over the corners and samples, and Typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -454,60 +460,60 @@ Every figure below comes from the CI run of commit 75ea0a2, ``signoff run signof
      - Run
    * - octal_function
      - 100 to 300 ns
-     - 246.9
+     - 226.8
      - see the corners
-     - 251.8
-     - 75ea0a2, schematic blocks, extracted core
+     - 253.2
+     - 2c0095d, schematic blocks, extracted core
    * - crosstalk
      - 1 % or less
-     - 0.08027
+     - 0.07988
      - 0.1005
-     - 0.1306
-     - 75ea0a2, schematic blocks, extracted core
+     - 0.131
+     - 2c0095d, schematic blocks, extracted core
    * - octal_power
      - 6 mW or less
-     - 5.664
-     - 5.664
-     - 5.664
-     - 75ea0a2, schematic blocks, extracted core
+     - 5.724
+     - 5.724
+     - 5.724
+     - 2c0095d, schematic blocks, extracted core
    * - dac_dnl
      - 0.5 LSB or less
      - 0.004391
      - 0.005084
      - 0.01309
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - dac_dnl_mismatch
      - 0.5 LSB or less
      - 0.05151
      - see the corners
      - 0.2667
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - dac_inl_mismatch
      - 1 LSB or less
      - 0.0825
      - see the corners
      - 0.2186
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - dac_monotonic
      - 1 or more
      - 1
      - 1
      - 1
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
    * - dac_range
      - 50 fC or more
-     - 55.1
-     - 66.48
-     - 80.84
-     - 75ea0a2, schematic blocks, extracted core
+     - 56.82
+     - 68.45
+     - 82.97
+     - 2c0095d, schematic blocks, extracted core
    * - dac_settling
      - 10 us or less
      - 2.883
      - 3.06
      - 3.06
-     - 75ea0a2, schematic blocks, extracted core
+     - 2c0095d, schematic blocks, extracted core
 
-With all eight channels taking 100 fC together at code 37, every OUT fired once, and the eight widths agreed within 0.01 ns at each corner: 248.3 ns at tt, 246.9 ns at slow_cold and 251.8 ns at fast_hot. Code 37 put THR 22.7, 24.8 and 20.4 mV below VBL there, about 9.6 fC at tt.
+With all eight channels taking 100 fC together at code 37, every OUT fired once, and the eight widths agreed within 0.01 ns at each corner: 240.6 ns at tt, 226.8 ns at slow_cold and 253.2 ns at fast_hot. Code 37 put THR 22.7, 24.8 and 20.4 mV below VBL there, about 9.9 fC at tt.
 
 The DAC's figures at each corner are given in the table below. The dac bench steps every code for 3 us with the DAC loaded by C_BUS and eight R_ISO and C_LOC taps, reads VBL - THR at the end of each step, and measures the channel gain at the same corner with one 100 fC hit, so that code 255 is given as a charge. The LSB is the end-point step, a 255th of the span from code 0 to code 255, and the INL is taken against the line through those two codes.
 
@@ -515,9 +521,9 @@ The DAC's figures at each corner are given in the table below. The dac bench ste
 Corner     LSB (mV)  Code 255  Code 255  Gain     DNL / INL      Settling
                      (mV)      (fC)      (mV/fC)  (LSB)          (us)
 ========== ========= ========= ========= ======== ============== =========
-tt         0.614     156.5     66.5      2.354    0.005 / 0.050  3.06
-slow_cold  0.673     171.7     80.8      2.124    0.013 / 0.014  2.88
-fast_hot   0.552     140.7     55.1      2.554    0.004 / 0.035  3.03
+tt         0.614     156.5     68.4      2.287    0.005 / 0.050  3.06
+slow_cold  0.673     171.7     83.0      2.069    0.013 / 0.014  2.88
+fast_hot   0.552     140.7     56.8      2.476    0.004 / 0.035  3.03
 ========== ========= ========= ========= ======== ============== =========
 
 Over 30 mismatch samples at tt the DNL was 0.052 to 0.267 LSB and the INL 0.083 to 0.219 LSB, and every sample was monotonic. The planted fault tests/faults/dac_weight.patch draws the bit 6 sink with 63 units where it needs 64, and the dac_dnl row caught it in the same run. The picture below is written by doc/plot_dac.py (``make dac-plot``).
@@ -530,18 +536,18 @@ The crosstalk bench puts 200 fC into channel 3 with the others idle at code 37, 
 Corner     Swing    0      1      2      4      5      6      7
            (mV)     (%)    (%)    (%)    (%)    (%)    (%)    (%)
 ========== ======== ====== ====== ====== ====== ====== ====== ======
-tt         477.6    0.100  0.100  0.078  0.078  0.100  0.100  0.100
-slow_cold  429.0    0.080  0.080  0.066  0.066  0.080  0.080  0.080
-fast_hot   520.6    0.131  0.131  0.098  0.098  0.131  0.131  0.131
+tt         461.0    0.100  0.101  0.077  0.077  0.101  0.100  0.100
+slow_cold  416.4    0.080  0.080  0.066  0.066  0.080  0.080  0.080
+fast_hot   501.8    0.131  0.131  0.093  0.093  0.131  0.131  0.131
 ========== ======== ====== ====== ====== ====== ====== ====== ======
 
 Every channel that is not a neighbour of channel 3 moves by the same amount, so the largest path is one that all channels share (VBL, IREF through the splitter, or the board supply through the package), not the estimated coupling between neighbours. The neighbours move less, because the coupling into their IN takes part of the shared excursion away. The bench does not split the shared path further.
 
-The octal draws 45.31 mW at tt from its eighteen supply pins, with IREF, or 5.664 mW a channel (octal_power). The splitter takes about 0.11 mA and the DAC 10 uA from VDDR, and the DAC steers a steady 12.75 uA out of VBL at every code.
+The octal draws 45.79 mW at tt from its eighteen supply pins, with IREF, or 5.724 mW a channel (octal_power). The splitter takes about 0.11 mA and the DAC 10 uA from VDDR, and the DAC steers a steady 12.75 uA out of VBL at every code.
 
 The splitter's own bench (benches/ref_split.sp, run outside CI at the three corners and over 30 mismatch samples at tt and slow_cold before the octal was built) gave copies within 0.10%, 0.33% and 0.07% of IREF at tt, slow_cold and fast_hot, and within 1.17% at tt and 1.60% at slow_cold over the samples. Its copies reach 1% of their current 7.6 to 8.2 us after power-up, later than a channel's 4 us power-on reset, and no bench starts the octal from power-up (signoff/pending). The bus's own bench (benches/thr_bus.sp, the same way) gave a step of 14.7 mV on a tap that takes 30 fC of kickback, 0.42 mV on the other taps, at tt.
 
 8 Open items
 ------------
 
-Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Eight items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, no octal bench runs the self-test, whose return stroke reaches all eight channels at once, and no octal bench gives a channel a second hit while its own THR tap is still recovering from its discriminator's kick. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2091 e at 27 C against 1500 e, and the time walk is 6.46 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2345 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1301 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.35, 2.55 and 2.12 mV/fC, which is why R_T is 12.3 kOhm.
+Every row of the specification and of the octal is met at every corner where it applies, and so is every row of the project. Nine items stand in signoff/pending. The drawn front end (csa, shaper and disc) is not built yet. The octal has not been started from power-up in any bench, while its splitter settles later than a channel's power-on reset, no octal bench runs the self-test, whose return stroke reaches all eight channels at once, and no octal bench gives a channel a second hit while its own THR tap is still recovering from its discriminator's kick. With fast transistors at -40 C, 1.98 V and passives low, the shaper amplifier's lowest output at 200 fC is 49.1 mV above VOVL, under the 50 mV that the flag_margin row asks at the three corners, although the flag stays clear. The stretch rows enc_stretch and time_walk, which gate nothing, are not met: ENC is 2100 e at 27 C against 1500 e, and the time walk is 6.40 ns at slow_cold against 6 ns (section 4). The stretch row enc_hot_margin is met (2354 e against 2375 e at tt, 105 C). Two are finds in the plan: its noise budget gives the shaper 200 e, while the ENC split above gives it 1301 e, and its octal section gives channel gains of 2.21, 2.39 and 2.6 mV/fC where the dac bench measures 2.29, 2.48 and 2.07 mV/fC, which is why R_T is 12.3 kOhm.

@@ -8,7 +8,7 @@ Design review
 1 Findings
 ----------
 
-The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25 concerns the octal's threshold DAC. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml, signoff/wilkinson.toml and signoff/octal.toml, on a clean clone of commit 75ea0a2, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.50%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.56% worst, slow_cold) and by the linearity and double rows in the channel on the extracted core (1.62% and 1.30% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.26% and 0.21% worst, and at least 59 mV), and by the same benches at the crossings (0.63% worst). Row 24 is covered by the power row (5.664 mW), the enc_hot row (2439 e worst, fast_hot), csa_op and, in the same CI run of signoff/octal.toml, the octal_power row (5.664 mW a channel with the DAC and the splitter). Row 25 is covered by the dac_range row of that run (55.1 fC at fast_hot, the least). Row 23 says that the octal's shared STROBE strokes all eight channels at once; the selftest_return row covers one channel, and no octal bench runs the self-test. Row 26 is covered by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.42 ns there. Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
+The channel plan was reviewed by hand calculation before design work, and again after the first cells landed. The table below lists each finding with its failing case, severity, fix and the bench or run that covers it. Rows 1 to 20 come from the review of the plan. Row 21 comes from a run of the landed channel after a 2 pC hit, and rows 22 to 26 from the review of the plan's sections on overload recovery, the octal and the build order; row 25 concerns the octal's threshold DAC. Rows R1 to R4 are the cases of a second reading of the plan, and each says whether it held. Every covering bench ran at its corners in one CI run of `signoff run` on signoff/goslope.toml, signoff/wilkinson.toml and signoff/octal.toml, on a clean clone of commit 2c0095d, with the Wilkinson core extracted and the other blocks from their schematics, and met its row there. The start-up bench at slow_cold, which covers R4, gave a width change of 2.57%. Row 13 and R1 are covered by the core_linearity row of the drawn core (0.24% worst, fast_hot) and by the linearity and double rows in the channel on the extracted core (0.41% and 1.08% worst). Row 17 is covered by the project's csa_op row, which gave at least 69.9 mV of saturation margin at the three corners and at least 67.7 mV at the crossings. Rows 21 to 23 are covered by the overload_recovery, selftest_return and flag_margin rows (1.23% and 0.24% worst, and at least 59 mV), and by the same benches at the crossings (0.39% worst). Row 24 is covered by the power row (5.723 mW), the enc_hot row (2452 e worst, fast_hot), csa_op and, in the same CI run of signoff/octal.toml, the octal_power row (5.724 mW a channel with the DAC and the splitter). Row 25 is covered by the dac_range row of that run (56.8 fC at fast_hot, the least). Row 27 comes from a run of the linearity bench with fast transistors at -40 C, and is covered by the project's linearity_cold row (0.80% worst, ff at 1.62 V). Row 28 comes from start-up runs outside the startup row's conditions, and is closed by the datasheet's operating conditions alone. Row 23 says that the octal's shared STROBE strokes all eight channels at once; the selftest_return row covers one channel, and no octal bench runs the self-test. Row 26 is covered by signoff's lock check, which passed. The runs at the crossings of the ranges and a 100-sample offset run at slow_cold were made outside CI and are recorded in doc/crossings.rst; the peaking time at the hot crossing, which covers row 12, is 17.28 ns there (run on commit 3cc5dfd). Row 14 and R2 are covered by the logic bench, which runs the weak-mirror, dead-channel, window-edge and mid-test reset cases around the real-number model, and which met its row in that run.
 
 == ==================================================== ========= ===================================================== ===============================
 #  Failing case                                         Severity  Fix                                                   Covered by
@@ -33,7 +33,7 @@ The channel plan was reviewed by hand calculation before design work, and again 
 18 shaper amplifier driven to VSS at 200 fC             risk      2.2 mV/fC at OUT_SH, loop gain 100 down to 0.25 V     linearity, shaper_loop
 19 holder bias step dumps charge at reset release       blocking  holder bias fixed, reset transconductor cut off       startup
 20 PMOS-input CSA as an alternative                     blocking  NMOS input kept                                       noise, pulse
-21 baseline 0.2 V high for microseconds after 2 pC     blocking  overload flag arms a restore of about 300 ns          overload at corners and crossings
+21 baseline 0.2 V high for microseconds after 2 pC      blocking  overload flag arms a restore of about 300 ns          overload at corners and crossings
 22 restorer set by a level misses 5% at 2 us            blocking  flag below 0.30 V at the shaper amplifier; restore    overload, linearity (flag_margin)
                                                                   runs once the window has closed and DISC is low
 23 fast restorer fires on the self-test's return stroke risk      restore armed only by the overload flag, which a      selftest_return
@@ -45,7 +45,7 @@ The channel plan was reviewed by hand calculation before design work, and again 
                                                                   commit of the overload work
 27 V-I loop slews through the shaper's edge at ff and   blocking  loop tails at 10 uA with 26 kOhm degeneration and     linearity_cold at -40 C, each
    -40 C, linearity 2.34%                                         short diode loads                                     supply, every process corner
-28 start-up after a 200 us ramp or a 10 us supply loss minor     the datasheet states the startup row's ramp and wait, no bench; the datasheet's
+28 start-up after a 200 us ramp or 10 us supply loss    minor     the datasheet states the startup row's ramp and wait, no bench; the datasheet's
                                                                   and that the power-on reset acts from a discharged    operating conditions
                                                                   start
 R1 linearity and double pass without the extracted core held      as row 13                                             core_linearity, linearity

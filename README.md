@@ -23,60 +23,61 @@ The channel is the subcircuit `channel` in cells/channel.spice. It instantiates 
 
 The whole channel runs on transistors at the three corners of the specification (tt at 1.8 V and 27 C, slow_cold at 1.62 V and -40 C with res and cap high, fast_hot at 1.98 V and 105 C with res and cap low). Every leaf cell is drawn as an xschem schematic, and the Wilkinson core is also drawn in Magic (layout/wilkinson.tcl), so every channel bench simulates the other eight blocks from their schematics and the core from its extracted layout with wiring capacitance.
 
-The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 75ea0a2), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
+The table below gives every row of signoff/goslope.toml at every corner where it applies. It is written by doc/results_table.py (`make tables`) from spec/values.csv of one CI run (`signoff run signoff/goslope.toml` on a clean clone of commit 2c0095d), and its last column names that run and what was simulated. A row marked n/a does not apply at that corner. The datasheet, doc/datasheet.rst, gives the same figures as min, typical and max.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| peaking_time | 18 ns or less | 13.98 | 15.66 | 12.59 | 75ea0a2, schematic blocks, extracted core |
-| enc | 2500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| threshold_offset | 1.5 fC or less | 0.7141 (sigma of 30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| linearity | 2 % or less | 0.7184 | 0.7305 | 1.622 | 75ea0a2, schematic blocks, extracted core |
-| double_pulse | 5 % or less | 1.192 | 1.295 | 0.9759 | 75ea0a2, schematic blocks, extracted core |
-| self_test | 2 counts or less | 0 | 0 | 0 | 75ea0a2, schematic blocks, extracted core |
-| power | 6 mW or less | 5.664 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| conversion_gain | 1.35 to 1.65 ns/fC | 1.574 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| function | 100 to 300 ns | 247.1 | 245.8 | 250.4 | 75ea0a2, schematic blocks, extracted core |
-| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 75ea0a2, schematic blocks, extracted core |
-| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 75ea0a2, schematic blocks, extracted core |
-| holder_stability | 45 deg or more | 88.18 | 88.59 | 87.72 | 75ea0a2, schematic blocks, extracted core |
-| gm_stability | 45 deg or more | 70.54 | 79.09 | 63.12 | 75ea0a2, schematic blocks, extracted core |
-| startup | 5 % or less | 1.181 | 2.498 | 0.5137 | 75ea0a2, schematic blocks, extracted core |
-| model_agreement | 3 % or less | 1.888 | 0.2418 | 2.667 | 75ea0a2, model against the schematic blocks and extracted core |
-| logic_bench | 0 failures | 0 | n/a | n/a | 75ea0a2, Icarus, around the model |
-| logic_reset | 0 outputs | 0 | n/a | n/a | 75ea0a2, Icarus |
-| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
-| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
-| route_violations | 0 violations | 0 | n/a | n/a | 75ea0a2, OpenROAD flow, routed |
-| enc_stretch | 1500 e or less | 2091 (temp=27), 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| time_walk | 6 ns or less | 5.125 | 6.459 | 4.415 | 75ea0a2, schematic blocks, extracted core |
-| disc_hysteresis | 2 to 4 mV | 3.039 | 2.695 | 3.409 | 75ea0a2, schematic blocks, extracted core |
-| overload_recovery | 5 % or less | 0.0912 | 1.255 | 0.3867 | 75ea0a2, schematic blocks, extracted core |
-| selftest_return | 5 % or less | 0.1167 | 0.2112 | 0.07569 | 75ea0a2, schematic blocks, extracted core |
-| shaper_reset_stability | 45 deg or more | 57.13 | 53.24 | 63.71 | 75ea0a2, schematic blocks, extracted core |
-| flag_margin | 50 mV or more | 74.12 | 108.9 | 59.33 | 75ea0a2, schematic blocks, extracted core |
-| enc_hot | 2500 e or less | 2345 (temp=105) | 2319 (temp=105) | 2439 (temp=105) | 75ea0a2, schematic blocks, extracted core |
-| enc_hot_margin | 2375 e or less | 2345 (temp=105) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 75ea0a2, schematic blocks, extracted core |
+| peaking_time | 18 ns or less | 13.78 | 15.46 | 12.39 | 2c0095d, schematic blocks, extracted core |
+| enc | 2500 e or less | 2100 (temp=27), 2354 (temp=105) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| threshold_offset | 1.5 fC or less | 0.737 (sigma of 30 samples) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| linearity | 2 % or less | 0.3056 | 0.4131 | 0.244 | 2c0095d, schematic blocks, extracted core |
+| double_pulse | 5 % or less | 1.075 | 1.051 | 0.9958 | 2c0095d, schematic blocks, extracted core |
+| self_test | 2 counts or less | 0 | 1 | 1 | 2c0095d, schematic blocks, extracted core |
+| power | 6 mW or less | 5.723 | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| conversion_gain | 1.35 to 1.65 ns/fC | 1.557 | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| function | 100 to 300 ns | 240.6 | 226.4 | 252 | 2c0095d, schematic blocks, extracted core |
+| csa_stability | 45 deg or more | 106.1 | 107.4 | 100.8 | 2c0095d, schematic blocks, extracted core |
+| shaper_stability | 45 deg or more | 57.18 | 53.3 | 63.75 | 2c0095d, schematic blocks, extracted core |
+| holder_stability | 45 deg or more | 88.14 | 88.57 | 87.67 | 2c0095d, schematic blocks, extracted core |
+| gm_stability | 45 deg or more | 75.41 | 84.14 | 67.18 | 2c0095d, schematic blocks, extracted core |
+| startup | 5 % or less | 0.655 | 2.567 | 0.2725 | 2c0095d, schematic blocks, extracted core |
+| model_agreement | 3 % or less | 1.297 | 1.186 | 1.353 | 2c0095d, model against the schematic blocks and extracted core |
+| logic_bench | 0 failures | 0 | n/a | n/a | 2c0095d, Icarus, around the model |
+| logic_reset | 0 outputs | 0 | n/a | n/a | 2c0095d, Icarus |
+| setup_slack | 0 ns or more | 0.5501 | n/a | n/a | 2c0095d, OpenROAD flow, routed |
+| hold_slack | 0 ns or more | 0.1612 | n/a | n/a | 2c0095d, OpenROAD flow, routed |
+| route_violations | 0 violations | 0 | n/a | n/a | 2c0095d, OpenROAD flow, routed |
+| enc_stretch | 1500 e or less | 2100 (temp=27), 2354 (temp=105) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| time_walk | 6 ns or less | 5.071 | 6.395 | 4.335 | 2c0095d, schematic blocks, extracted core |
+| disc_hysteresis | 2 to 4 mV | 3.039 | 2.696 | 3.408 | 2c0095d, schematic blocks, extracted core |
+| overload_recovery | 5 % or less | 0.361 | 1.231 | 0.1326 | 2c0095d, schematic blocks, extracted core |
+| selftest_return | 5 % or less | 0.1186 | 0.2363 | 0.07371 | 2c0095d, schematic blocks, extracted core |
+| shaper_reset_stability | 45 deg or more | 57.13 | 53.25 | 63.71 | 2c0095d, schematic blocks, extracted core |
+| flag_margin | 50 mV or more | 74.55 | 110 | 59.14 | 2c0095d, schematic blocks, extracted core |
+| linearity_cold | 2 % or less | 0.6826 (temp=-40 vdd=1.62), 0.4914 (temp=-40 vdd=1.8), 0.2256 (temp=-40 vdd=1.98) | 0.4131 (temp=-40 vdd=1.62), 0.4927 (temp=-40 vdd=1.8), 0.3868 (temp=-40 vdd=1.98) | 0.8016 (temp=-40 vdd=1.62), 0.7142 (temp=-40 vdd=1.8), 0.5376 (temp=-40 vdd=1.98) | 2c0095d, schematic blocks, extracted core |
+| enc_hot | 2500 e or less | 2354 (temp=105) | 2325 (temp=105) | 2452 (temp=105) | 2c0095d, schematic blocks, extracted core |
+| enc_hot_margin | 2375 e or less | 2354 (temp=105) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| csa_op | 50 mV or more | 115.9 | 69.85 | 103.6 | 2c0095d, schematic blocks, extracted core |
 
-The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.157% at tt, 0.563% at slow_cold and 0.280% at fast_hot on the extracted core against the 2% limit, with a cell area of 8064 um2 (doc/wilkinson_layout.png). The verdict of all three configurations (goslope.toml, wilkinson.toml and octal.toml) was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 16 min 54 s on 8 cores with nothing else running.
+The drawn core alone (signoff/wilkinson.toml, same run) passes DRC in KLayout and Magic and netgen LVS with no errors, and its core_linearity bench gives 0.053% at tt, 0.045% at slow_cold and 0.243% at fast_hot on the extracted core against the 2% limit, with a cell area of 8084 um2 (doc/wilkinson_layout.png). The verdict of all three configurations (goslope.toml, wilkinson.toml and octal.toml) was SIGNOFF PASS, and the whole CI run (`.ci/run` with an empty HOME) took 15 min 44 s on 8 cores with nothing else running.
 
-The stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.46 ns). Both stand in signoff/pending with their best figures, beside finds in the plan's noise budget for the shaper and its octal gains, the octal's start-up, and the drawn front end, which is not built yet. The stretch row enc_hot_margin (2375 e at tt, 105 C) is met with 2345 e. A 2 pC hit is recovered from by the restore block (overload_recovery, 1.26% worst at slow_cold), and the ENC split by source at 105 C is in the datasheet. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
+The stretch rows are printed only and gate nothing. ENC misses its 1500 e stretch, and the time walk misses its 6 ns stretch at slow_cold (6.40 ns). Both stand in signoff/pending with their best figures, beside finds in the plan's noise budget for the shaper and its octal gains, the octal's start-up, and the drawn front end, which is not built yet. The stretch row enc_hot_margin (2375 e at tt, 105 C) is met with 2354 e. A 2 pC hit is recovered from by the restore block (overload_recovery, 1.23% worst at slow_cold), and the ENC split by source at 105 C is in the datasheet. The real-number model (model/goslope.sv) takes its parameters from the model bench's block fits at each corner, and its long records are in doc/model_records.rst. The self-test logic goes through the stock OpenROAD flow for sky130hd (flow/run.sh), with 0.550 ns of setup slack at the slow corner and 0.161 ns of hold slack at the fast corner.
 
 The octal (cells/octal.spice) puts eight channels beside one threshold DAC, one reference splitter and the THR bus, with the estimated coupling between neighbours and every supply pin through a package pin of 1 nH and 0.1 ohm in its benches. The table below gives every row of signoff/octal.toml from the same CI run; octal_function gives the shortest and longest of the eight widths at each corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| octal_function | 100 to 300 ns | 248.3, 248.3 | 246.9, 246.9 | 251.8, 251.8 | 75ea0a2, schematic blocks, extracted core |
-| crosstalk | 1 % or less | 0.1005 | 0.08027 | 0.1306 | 75ea0a2, schematic blocks, extracted core |
-| octal_power | 6 mW or less | 5.664 | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| dac_dnl | 0.5 LSB or less | 0.005084 | 0.01309 | 0.004391 | 75ea0a2, schematic blocks, extracted core |
-| dac_dnl_mismatch | 0.5 LSB or less | 0.05151 to 0.2667 (30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| dac_inl_mismatch | 1 LSB or less | 0.0825 to 0.2186 (30 samples) | n/a | n/a | 75ea0a2, schematic blocks, extracted core |
-| dac_monotonic | 1 or more | 1 | 1 | 1 | 75ea0a2, schematic blocks, extracted core |
-| dac_range | 50 fC or more | 66.48 | 80.84 | 55.1 | 75ea0a2, schematic blocks, extracted core |
-| dac_settling | 10 us or less | 3.06 | 2.883 | 3.025 | 75ea0a2, schematic blocks, extracted core |
+| octal_function | 100 to 300 ns | 240.6, 240.6 | 226.8, 226.8 | 253.2, 253.2 | 2c0095d, schematic blocks, extracted core |
+| crosstalk | 1 % or less | 0.1005 | 0.07988 | 0.131 | 2c0095d, schematic blocks, extracted core |
+| octal_power | 6 mW or less | 5.724 | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| dac_dnl | 0.5 LSB or less | 0.005084 | 0.01309 | 0.004391 | 2c0095d, schematic blocks, extracted core |
+| dac_dnl_mismatch | 0.5 LSB or less | 0.05151 to 0.2667 (30 samples) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| dac_inl_mismatch | 1 LSB or less | 0.0825 to 0.2186 (30 samples) | n/a | n/a | 2c0095d, schematic blocks, extracted core |
+| dac_monotonic | 1 or more | 1 | 1 | 1 | 2c0095d, schematic blocks, extracted core |
+| dac_range | 50 fC or more | 68.45 | 82.97 | 56.82 | 2c0095d, schematic blocks, extracted core |
+| dac_settling | 10 us or less | 3.06 | 2.883 | 3.025 | 2c0095d, schematic blocks, extracted core |
 
-At code 37 the threshold is 22.7 mV below VBL at tt (9.6 fC). The DAC's transfer and DNL at tt are in doc/dac_transfer.png (`make dac-plot` on commit 75ea0a2): 0.614 mV a code, code 255 at 156.5 mV, DNL 0.005 LSB and INL 0.050 LSB.
+At code 37 the threshold is 22.7 mV below VBL at tt (9.9 fC). The DAC's transfer and DNL at tt are in doc/dac_transfer.png (`make dac-plot` on commit 75ea0a2): 0.614 mV a code, code 255 at 156.5 mV, DNL 0.005 LSB and INL 0.050 LSB.
 
 ```
  IREF -->+-----------+--> IREF0 ... IREF7 (10 uA each, one per channel)
