@@ -93,7 +93,7 @@ N 420 -410 420 -390 {lab=TAIL1}
 C {devices/lab_pin.sym} 80 -410 0 0 {name=l10 sig_type=std_logic lab=TAIL1}
 C {sky130_fd_pr/res_high_po.sym} 420 -360 0 0 {name=RS W=0.69 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -360 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {26 kOhm, sets loop Gm} 510 -405 0 0 0.2 0.2 {}
+T {26 kOhm, sets loop Gm, low so the tails refer little noise to X} 510 -405 0 0 0.2 0.2 {}
 N 420 -330 420 -310 {lab=TAIL2}
 N 420 -310 740 -310 {lab=TAIL2}
 N 740 -310 740 -440 {lab=TAIL2}
@@ -109,11 +109,11 @@ T {MIRROR 0.76 V} 150 -290 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 1 {name=MN3 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 320 -170 320 250 {lab=VSS}
-T {mirror diode} 200 -140 0 0 0.2 0.2 {}
+T {mirror diode, 8/2 at 20 uA} 200 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=MN4 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N 500 -170 500 250 {lab=VSS}
-T {output pull-down, L 2 for gain} 520 -150 0 0 0.2 0.2 {}
+T {output pull-down as MN3, L 2 for gain} 520 -150 0 0 0.2 0.2 {}
 N 360 -200 410 -200 {lab=MIRROR}
 N 410 -200 460 -200 {lab=MIRROR}
 
